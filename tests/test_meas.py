@@ -1,0 +1,416 @@
+"""Tests of the measurement code (meas/) on inputs the project writes itself.
+
+The inputs are in tests/cases/, written by tests/gen_cases.py, whose closed
+forms also give the expected figures. Run from the project root:
+    python3 -m pytest tests/test_meas.py
+The commands are run as signoff runs them (python3 -m meas.X), and their
+stdout is held to the output contract: '#' table lines, then only the named
+figures as `name = number`; on a failure no figure and a non-zero exit.
+"""
+
+from __future__ import annotations
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
+
+import gen_cases as g  # noqa: E402
+from meas import (MeasError, drift_test, read_wrdata, settle_frequency,  # noqa: E402
+                  window_frequency)
+from meas.core import Window  # noqa: E402
+from meas.startup import startup_run  # noqa: E402
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def run(module, *args):
+    """Run python3 -m module args; return (exit code, figures, stdout, stderr)."""
+    p = subprocess.run([sys.executable, "-m", module, *map(str, args)], cwd=ROOT,
+                       capture_output=True, text=True, timeout=600)
+    figs = {}
+    for line in p.stdout.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            assert m.group(1) not in figs, f"figure printed twice: {line}"
+            figs[m.group(1)] = float(m.group(2))
+        else:
+            assert line.startswith("#") and "=" not in line, f"stray stdout line: {line!r}"
+    return p.returncode, figs, p.stdout, p.stderr
+
+
+def compose(tmp, base, overlay=None, drop=()):
+    """Copy case `base` to tmp/run, put `overlay`'s files over it, delete `drop`."""
+    d = tmp / "run"
+    shutil.copytree(CASES / base, d)
+    if overlay:
+        for f in sorted((CASES / overlay).iterdir()):
+            if f.name == "DROP":
+                drop = tuple(drop) + tuple(f.read_text().split())
+            else:
+                shutil.copy(f, d / f.name)
+    for name in drop:
+        (d / name).unlink()
+    return d
+
+
+def assert_fails(result, *words):
+    rc, figs, out, err = result
+    assert rc != 0, out
+    assert figs == {}, f"figures printed on a failure: {figs}"
+    assert "FAIL" in err, err
+    for w in words:
+        assert w in err, f"{w!r} not in stderr:\n{err}"
+
+
+def tune(d, tau=g.TUNE_TAU_NS):
+    return run("meas.tune", d, "--tau-ns", tau)
+
+
+TUNE_FIGS = {"f_low_ghz", "f_high_ghz", "overlap_mhz", "kvco_ratio", "amp_min_v"}
+
+
+def check_tune(figs, bands):
+    """The tune files carry 16.6 samples a period, about the least meas accepts
+    (16): linear interpolation of the crossings then errs by up to about 1e-5
+    of a 20-cycle window's frequency (25 kHz), about 1% on a Kvco ratio built
+    from 50-mV steps of 9 to 15 MHz. The tolerances below are set on that."""
+    exp = g.tune_expected(bands)
+    assert set(figs) == TUNE_FIGS
+    assert figs["f_low_ghz"] == pytest.approx(exp["f_low_ghz"], abs=5e-5)
+    assert figs["f_high_ghz"] == pytest.approx(exp["f_high_ghz"], abs=5e-5)
+    assert figs["overlap_mhz"] == pytest.approx(exp["overlap_mhz"], abs=0.1)
+    assert figs["kvco_ratio"] == pytest.approx(exp["kvco_ratio"], rel=1.2e-2)
+    assert figs["amp_min_v"] == pytest.approx(exp["amp_min_v"], rel=5e-3)
+
+
+# ----------------------------------------------------------------------------
+# the stored cases are what the generator writes
+
+def test_cases_match_generator(tmp_path):
+    g.generate(tmp_path)
+    made = sorted(p.relative_to(tmp_path) for p in tmp_path.rglob("*") if p.is_file())
+    stored = sorted(p.relative_to(CASES) for p in CASES.rglob("*")
+                    if p.is_file() and p.name != "README.md")
+    assert made == stored
+    for rel in made:
+        assert (tmp_path / rel).read_bytes() == (CASES / rel).read_bytes(), rel
+
+
+# ----------------------------------------------------------------------------
+# reading wrdata
+
+NGSPICE45 = (" time            v(outp)         v(outn)         i(vdd)         \n"
+             " 0.00000000e+00  9.00000000e-01  9.00000000e-01 -1.80000000e-03 \n"
+             " 1.00000000e-13  9.00603186e-01  8.99396814e-01 -1.80000000e-03 \n"
+             " 2.00000000e-13  9.01206370e-01  8.98793630e-01 -1.80000000e-03 \n")
+
+
+def test_reads_ngspice45_header(tmp_path):
+    f = tmp_path / "a.dat"
+    f.write_text(NGSPICE45)
+    r = read_wrdata(f, ["v(outp)", "v(outn)", "i(vdd)"])
+    assert r["time"][2] == pytest.approx(2e-13)
+    assert r["v(outn)"][1] == pytest.approx(0.899396814)
+    assert r["i(vdd)"][0] == pytest.approx(-1.8e-3)
+    f.write_text(NGSPICE45.replace("v(outp)", "outp   ").replace("i(vdd)", "vdd#branch"))
+    r = read_wrdata(f, ["v(outp)", "i(vdd)"])
+    assert r["v(outp)"][1] == pytest.approx(0.900603186)
+
+
+@pytest.mark.parametrize("text, words", [
+    (NGSPICE45.split("\n", 1)[1], "wr_vecnames"),                        # no header
+    (" time v(outp) time v(outn)\n 0 1 0 1\n 1 2 1 2\n 2 3 2 3\n", "wr_singlescale"),
+    (" time v(outp)\n 0 1\n 1 2\n 2 3\n", "v(outn) not in header"),
+    (NGSPICE45 + " 3.0e-13 9.0e-01\n", "unreadable"),                      # short last row
+    (NGSPICE45 + " 3.0e-13 nan 9.0e-01 -1.8e-3\n", "not finite"),
+    (NGSPICE45 + " 2.0e-13 9.0e-01 9.0e-01 -1.8e-3\n", "does not increase"),
+])
+def test_bad_files_fail(tmp_path, text, words):
+    f = tmp_path / "a.dat"
+    f.write_text(text)
+    with pytest.raises(MeasError, match=re.escape(words)):
+        read_wrdata(f, ["v(outp)", "v(outn)", "i(vdd)"])
+
+
+# ----------------------------------------------------------------------------
+# tune: a set Kvco, worst band last (base) and first (overlay)
+
+def test_tune_set_kvco_worst_band_last():
+    r = tune(CASES / "tune")
+    assert r[0] == 0, r[3]
+    check_tune(r[1], g.TUNE)
+    assert g.tune_expected(g.TUNE)["kvco_ratio"] == g.TUNE[3]["ratio"]   # worst is band 3
+
+
+def test_tune_set_kvco_worst_band_first(tmp_path):
+    r = tune(compose(tmp_path, "tune", "tune_worst_b0"))
+    assert r[0] == 0, r[3]
+    bands = {**g.TUNE, 0: g.TUNE_WORST_B0}
+    check_tune(r[1], bands)
+    assert r[1]["kvco_ratio"] == pytest.approx(g.TUNE_WORST_B0["ratio"], rel=1.2e-2)
+
+
+def test_tune_table_for_people():
+    out = tune(CASES / "tune")[2]
+    for b in range(4):
+        assert f"# band {b} (b1b0 {b:02b})" in out
+    assert out.count("Kvco MHz/V") == 4
+
+
+def test_tune_non_monotonic_band_fails(tmp_path):
+    # 2.700, 2.705, 2.710, 2.700, 2.690 GHz at 0.30 .. 0.50 V in band 0
+    assert_fails(tune(compose(tmp_path, "tune", "tune_nonmono_b0")),
+                 "band 0", "non-monotonic", "0.30 -> 0.35", "0.35 -> 0.40")
+
+
+def test_tune_missing_grid_point_fails(tmp_path):
+    assert_fails(tune(compose(tmp_path, "tune", "tune_missing_b2")), "tune_b2_v1.25.dat: missing")
+
+
+@pytest.mark.parametrize("band, volt", [(0, 0.2), (1, 1.5), (3, 0.3)])
+def test_tune_every_point_is_required(tmp_path, band, volt):
+    assert_fails(tune(compose(tmp_path, "tune", drop=[f"tune_b{band}_v{volt:g}.dat"])), "missing")
+
+
+def test_tune_off_grid_or_repeated_point_fails(tmp_path):
+    d = compose(tmp_path, "tune")
+    shutil.copy(d / "tune_b1_v0.8.dat", d / "tune_b1_v0.80.dat")
+    assert_fails(tune(d), "same point")
+    (d / "tune_b1_v0.80.dat").rename(d / "tune_b1_v0.82.dat")
+    assert_fails(tune(d), "not an expected point")
+
+
+@pytest.mark.parametrize("overlay, words", [
+    ("tune_cut_b1", "unreadable"),           # file cut inside a row
+    ("tune_short_b1", "too short"),          # run ended early (whole rows)
+    ("tune_nan_b0", "not finite"),
+    ("tune_timeback_b3", "does not increase"),
+])
+def test_tune_truncated_or_corrupt_point_fails(tmp_path, overlay, words):
+    assert_fails(tune(compose(tmp_path, "tune", overlay)), words)
+
+
+def test_tune_slowly_settling_point_fails(tmp_path):
+    assert_fails(tune(compose(tmp_path, "tune", "tune_slow_b2")), "tune_b2_v0.8.dat", "not settled")
+
+
+def test_tune_tau_is_required():
+    rc, figs, _, err = run("meas.tune", CASES / "tune")
+    assert rc != 0 and figs == {} and "--tau-ns" in err
+
+
+# ----------------------------------------------------------------------------
+# the second review's case 2: tau = 1 us, 1.2% error at the end of the record
+
+def vd_record(path=CASES / "slow_chirp" / "slow_chirp.dat"):
+    """(time, v(outp) - v(outn)) of a stored record."""
+    r = read_wrdata(path, ["v(outp)", "v(outn)"])
+    return r["time"], r["v(outp)"] - r["v(outn)"]
+
+
+def test_slow_chirp_is_the_review_case():
+    """Two adjacent 20-cycle windows at the end agree within 1e-4: the old rule passed it."""
+    t, vd = vd_record()
+    fa, fb = window_frequency(t, vd, -41), window_frequency(t, vd, -21)
+    assert abs(fb - fa) / fb < 1e-4
+    assert fb == pytest.approx(g.SLOW["f_inf"] * (1 + g.SLOW["err"]), rel=2e-4)
+
+
+def test_slow_chirp_short_record_fails():
+    assert_fails(run("meas.freq", CASES / "slow_chirp" / "slow_chirp.dat", "--tau-ns", 1000),
+                 "too short", "tau 1000 ns")
+
+
+@pytest.mark.parametrize("tau_ns", [5, 0.1])
+def test_slow_chirp_understated_tau_fails(tau_ns):
+    assert_fails(run("meas.freq", CASES / "slow_chirp" / "slow_chirp.dat", "--tau-ns", tau_ns),
+                 "not settled")
+
+
+def test_slow_chirp_long_record_fails():
+    t, p, n = g.slow_chirp(t_end=3.2e-6)                 # 3.2 us, windows 1 us apart
+    s = settle_frequency(t, p - n, 1e-6)
+    assert not s.ok and "spread" in s.reason
+    with pytest.raises(MeasError, match="not settled"):
+        s.require()
+
+
+def test_settled_chirp_passes():
+    """Control: the same law 5e-6 from final at the end settles (3.2 us record,
+    16.6 samples a period: interpolation noise up to about 1.4e-5 a window)."""
+    t, p, n = g.slow_chirp(t_end=3.2e-6, err=5e-6)
+    s = settle_frequency(t, p - n, 1e-6)
+    assert s.ok, s.reason
+    assert s.value == pytest.approx(g.SLOW["f_inf"], rel=2e-5)
+
+
+def test_understated_tau_caught_by_projection():
+    """tau 1 us but 10 ns stated: windows agree (spread < 1e-4), the projected drift fails."""
+    # 64 samples a period, so that interpolation noise (its sigma sets the
+    # significance of the drift) stays well under the 3e-5 steps
+    t, p, n = g.slow_chirp(t_end=60e-9, err=3e-3, spc=64)
+    s = settle_frequency(t, p - n, 10e-9)
+    assert s.spread < 1e-4
+    assert not s.ok and s.rho_source == "data" and "projected" in s.reason
+
+
+def test_drift_test_ignores_noise():
+    rng = np.random.default_rng(1)
+    for _ in range(200):
+        v = 2.4e9 * (1 + 1e-6 * rng.standard_normal(3))
+        w = [Window(k * 1e-8, (k + 1) * 1e-8, x, 2.4e9 * 1e-6) for k, x in enumerate(v)]
+        assert drift_test(w, 1e-8, 1e-4).ok
+
+
+# ----------------------------------------------------------------------------
+# duty: a clock with a set duty cycle, worse output first (p) and last (n)
+
+def duty(case):
+    return run("meas.duty", CASES / case, "--vdd", g.DUTY_VDD, "--target-ghz", 2.4,
+               "--tol-mhz", 5, "--tau-ns", g.DUTY_TAU_NS)
+
+
+@pytest.mark.parametrize("case", ["duty_p_worse", "duty_n_worse"])
+def test_duty_set_duty_cycle(case):
+    f, dp, dn = g.DUTY[case]
+    rc, figs, out, err = duty(case)
+    assert rc == 0, err
+    assert set(figs) == {"duty_pct", "duty_p_pct", "duty_n_pct", "f_mhz"}
+    assert figs["duty_p_pct"] == pytest.approx(100 * dp, abs=0.01)
+    assert figs["duty_n_pct"] == pytest.approx(100 * dn, abs=0.01)
+    worse = dp if abs(dp - 0.5) >= abs(dn - 0.5) else dn
+    assert figs["duty_pct"] == pytest.approx(100 * worse, abs=0.01)
+    assert figs["f_mhz"] == pytest.approx(f / 1e6, abs=0.01)
+
+
+def test_duty_worse_output_in_both_orders():
+    assert abs(g.DUTY["duty_p_worse"][1] - 0.5) > abs(g.DUTY["duty_p_worse"][2] - 0.5)
+    assert abs(g.DUTY["duty_n_worse"][2] - 0.5) > abs(g.DUTY["duty_n_worse"][1] - 0.5)
+
+
+def test_duty_off_target_fails():
+    assert_fails(duty("duty_off_target"), "outside 2400.000 +- 5 MHz")
+
+
+def test_duty_truncated_fails():
+    assert_fails(duty("duty_cut"), "unreadable")
+
+
+# ----------------------------------------------------------------------------
+# start-up (review R9)
+
+def startup(d, tau=g.STARTUP_TAU_NS):
+    return run("meas.startup", d, "--t-en-ns", g.T_EN * 1e9, "--amp-floor-v", g.STARTUP_FLOOR,
+               "--tau-ns", tau)
+
+
+def test_startup_t90_worst_run():
+    rc, figs, out, err = startup(CASES / "startup")
+    assert rc == 0, err
+    worst = max(v[2] for v in g.STARTUP.values())
+    assert set(figs) == {"t90_ns"}
+    # the envelope is read up to about half a period late
+    assert worst * 1e9 - 0.05 <= figs["t90_ns"] <= worst * 1e9 + 0.6
+
+
+@pytest.mark.parametrize("key", sorted(g.STARTUP))
+def test_startup_t90_each_run(key):
+    f, a, t90 = g.STARTUP[key]
+    t, vd = vd_record(CASES / "startup" / f"startup_b{key[0]}_v{key[1]:g}.dat")
+    r = startup_run(t, vd, g.T_EN, g.STARTUP_TAU_NS * 1e-9, g.STARTUP_FLOOR)
+    assert t90 - 0.05e-9 <= r["t90"] <= t90 + 0.6e-9
+    assert r["final"] == pytest.approx(a, rel=2e-3)
+
+
+def test_startup_never_starting_fails(tmp_path):
+    # stored at 4 digits, the decayed 1 mV is exactly 0 V long before the end
+    rc, figs, out, err = r = startup(compose(tmp_path, "startup", "startup_never_b3"))
+    assert_fails(r, "startup_b3_v1.4.dat", "does not oscillate")
+    assert "t90" not in out.replace("t90 ns", "")        # only the table's column title
+
+
+def test_startup_never_starting_unquantised():
+    """The same 1 mV decaying from t = 0, in full precision: crossings remain
+    down to 1e-27 V, so the floor and the envelope-at-enable checks must fail it."""
+    f = g.STARTUP[(3, 1.4)][0]
+    t = g.uniform_time(g.STARTUP_T_END, f)
+    vd = g.KICK * np.exp(-t / 2e-9) * np.sin(2 * math.pi * f * t + math.pi / 2)
+    with pytest.raises(MeasError) as e:
+        startup_run(t, vd, g.T_EN, g.STARTUP_TAU_NS * 1e-9, g.STARTUP_FLOOR)
+    assert "under the floor" in str(e.value) and "not below 10%" in str(e.value)
+    assert e.value.result["final"] < 1e-20
+
+
+def test_startup_small_oscillation_fails_floor():
+    """Starts, but settles at 0.2 V against a 0.3 V floor."""
+    f = 2.4e9
+    t = g.uniform_time(g.STARTUP_T_END, f)
+    vd = g.startup_env(t, 0.2, 20e-9) * np.sin(2 * math.pi * f * t)
+    with pytest.raises(MeasError, match="under the floor"):
+        startup_run(t, vd, g.T_EN, g.STARTUP_TAU_NS * 1e-9, g.STARTUP_FLOOR)
+
+
+def test_startup_amplitude_still_moving_fails(tmp_path):
+    # 5% with a 300 ns time constant: windows 20 ns apart agree within 1%, the projection fails
+    assert_fails(startup(compose(tmp_path, "startup", "startup_slow_b0")),
+                 "startup_b0_v0.3.dat", "projected remaining drift")
+
+
+def test_startup_short_run_fails():
+    t, vd = vd_record(CASES / "startup" / "startup_b3_v0.3.dat")
+    keep = t <= 60e-9                                       # under 3 x t90 after enable
+    with pytest.raises(MeasError):
+        startup_run(t[keep], vd[keep], g.T_EN, g.STARTUP_TAU_NS * 1e-9, g.STARTUP_FLOOR)
+
+
+def test_startup_missing_run_fails(tmp_path):
+    assert_fails(startup(compose(tmp_path, "startup", drop=["startup_b0_v1.4.dat"])), "missing")
+
+
+# ----------------------------------------------------------------------------
+# pushing: worst band last (base) and first (overlay)
+
+def pushing(d):
+    return run("meas.pushing", d, "--dv", g.PUSH_DV, "--tau-ns", g.PUSH_TAU_NS)
+
+
+def test_pushing_worst_band_last():
+    rc, figs, out, err = pushing(CASES / "push")
+    assert rc == 0, err
+    assert max(g.PUSH, key=lambda b: abs(g.PUSH[b])) == 3
+    assert figs == {"pushing_mhz_v": pytest.approx(45.0, abs=0.05)}
+
+
+def test_pushing_worst_band_first(tmp_path):
+    rc, figs, out, err = pushing(compose(tmp_path, "push", "push_worst_b0"))
+    assert rc == 0, err
+    assert figs == {"pushing_mhz_v": pytest.approx(g.PUSH_WORST_B0, abs=0.05)}
+
+
+def test_pushing_missing_run_fails(tmp_path):
+    assert_fails(pushing(compose(tmp_path, "push", drop=["push_b2_hi.dat"])), "push_b2_hi.dat")
+
+
+# ----------------------------------------------------------------------------
+# supply current
+
+def test_idd_worst_band():
+    rc, figs, out, err = run("meas.idd", CASES / "idd", "--tau-ns", g.IDD_TAU_NS)
+    assert rc == 0, err
+    assert figs == {"idd_ma": pytest.approx(max(g.IDD.values()) * 1e3, abs=1e-3)}
+
+
+def test_idd_source_not_delivering_fails(tmp_path):
+    assert_fails(run("meas.idd", compose(tmp_path, "idd", "idd_sign_b1"), "--tau-ns", g.IDD_TAU_NS),
+                 "idd_b1.dat", "not negative")
