@@ -13,7 +13,8 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 iiref iref 0 50u
-rlad ltop 0 3.75k
+* stands for var_net's ladder: 752 ohm at tt, 0.752 V at the 1.0 mA ladder leg
+rlad ltop 0 752
 xtm iref en tailm ltop vdd 0 tail_mirror
 vtail tailm tail 0
 xcore outp outn tail vdd 0 vco_core
