@@ -1,8 +1,9 @@
 duty: buffer duty cycle into its load at 2.4 GHz
 * alyon-tank bench. The bench finds 2.4 GHz at its corner itself: it takes
 * the frequency of each band at Vctrl 0.3 and 1.4 V, picks the band whose
-* range holds 2.4 GHz nearest its middle, and bisects Vctrl (frequency
-* falls as Vctrl rises) until the tank runs within 1 MHz of 2.4 GHz. Then
+* range holds 2.4 GHz nearest its middle, and searches Vctrl by secants
+* from that band's two ends until the tank runs within 1 MHz of 2.4 GHz
+* (each search run: 40 ns, frequency over 20 cycles after 30 ns). Then
 * one long run writes duty.dat (time, outp, outn, clk_p, clk_n) and
 * meas.duty (the post script) checks the frequency (2.4 GHz +- 5 MHz) and
 * takes the duty cycle of each output at vdd/2 over whole periods.
@@ -61,7 +62,7 @@ foreach band 0 1 2 3
   alter vb0 dc=$&b0v
   alter vb1 dc=$&b1v
   alter vvc dc=0.3
-  tran 4p 40n 0 4p
+  tran 5p 40n 0 5p
   let vd = v(xdut.outp) - v(xdut.outn)
   meas tran ta when vd=0 rise=1 td=30n
   meas tran tb when vd=0 rise=21 td=30n
@@ -69,7 +70,7 @@ foreach band 0 1 2 3
   set fhi = "$&fq"
   destroy all
   alter vvc dc=1.4
-  tran 4p 40n 0 4p
+  tran 5p 40n 0 5p
   let vd = v(xdut.outp) - v(xdut.outn)
   meas tran ta when vd=0 rise=1 td=30n
   meas tran tb when vd=0 rise=21 td=30n
@@ -79,6 +80,8 @@ foreach band 0 1 2 3
   if dist < $best
     set best = "$&dist"
     set bandbest = $band
+    set fa = "$fhi"
+    set fb = "$&flo"
   end
   destroy all
 end
@@ -97,17 +100,24 @@ if $bandbest = 3
 end
 alter vb0 dc=$&b0v
 alter vb1 dc=$&b1v
-* bisection on Vctrl: frequency falls as Vctrl rises
-set vlo = 0.3
-set vhi = 1.4
+* secant search on Vctrl from the band's two ends (0.3 V: fa, 1.4 V: fb),
+* kept inside 0.3..1.4 V, until the tank runs within 1 MHz of 2.4 GHz
+set va = 0.3
+set vb = 1.4
 set vmid = 0.85
 set fmid = 0
 set it = 0
-while $it < 14
-  let vm = ($vlo + $vhi)/2
-  set vmid = "$&vm"
+while $it < 8
+  let vn = $vb + ($ftarget - $fb)*($vb - $va)/($fb - $fa)
+  if vn < 0.3
+    let vn = 0.3
+  end
+  if vn > 1.4
+    let vn = 1.4
+  end
+  set vmid = "$&vn"
   alter vvc dc=$vmid
-  tran 4p 40n 0 4p
+  tran 5p 40n 0 5p
   let vd = v(xdut.outp) - v(xdut.outn)
   meas tran ta when vd=0 rise=1 td=30n
   meas tran tb when vd=0 rise=21 td=30n
@@ -119,14 +129,12 @@ while $it < 14
   if abs($err_s) < 1e6
     break
   end
-  if $err_s > 0
-    set vlo = $vmid
-  else
-    set vhi = $vmid
-  end
+  set va = $vb
+  set fa = $fb
+  set vb = $vmid
+  set fb = $fmid
   let itn = $it + 1
   set it = "$&itn"
-  destroy all
 end
 echo "duty search: Vctrl $vmid V gives $fmid Hz"
 * the measured run: 2 ps steps, so each clock edge (about 30 ps) is finely

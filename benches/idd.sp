@@ -58,7 +58,7 @@ foreach band 0 1 2 3
   end
   alter vb0 dc=$&b0v
   alter vb1 dc=$&b1v
-  tran 4p 80n 0 4p
+  tran 5p 80n 0 5p
   let outp = v(xdut.outp)
   let outn = v(xdut.outn)
   wrdata idd_b{$band}.dat outp outn vdd#branch

@@ -33,7 +33,7 @@ alter vb0 dc=$vdd_s
 save vdd xdut.outp xdut.outn
 foreach vc 0.775 0.8 0.825
   alter vvc dc=$vc
-  tran 4p 80n 0 4p
+  tran 5p 80n 0 5p
   let outp = v(xdut.outp)
   let outn = v(xdut.outn)
   wrdata pn_v{$vc}.dat outp outn

@@ -64,7 +64,7 @@ foreach band 0 1 2 3
     alter ven dc=$&vs
     alter vb0 dc=$&b0v
     alter vb1 dc=$&b1v
-    tran 4p 80n 0 4p
+    tran 5p 80n 0 5p
     let outp = v(xdut.outp)
     let outn = v(xdut.outn)
     wrdata push_b{$band}_{$sname}.dat outp outn

@@ -48,9 +48,9 @@ foreach band 0 3
   end
   foreach vc 0.3 1.4
     alter vvc dc=$vc
-    * 160 ns: three 20 ns windows spaced 20 ns or tau apart after a
-    * start-up of up to 50 ns, and more than 3 x t90 (meas.startup checks both)
-    tran 5p 160n 0 5p
+    * 100 ns: three 20 ns windows spaced 20 ns (or tau, if longer) apart after a
+    * start-up of up to 30 ns, and more than 3 x t90 (meas.startup checks both)
+    tran 5p 100n 0 5p
     let outp = v(xdut.outp)
     let outn = v(xdut.outn)
     wrdata startup_b{$band}_v{$vc}.dat outp outn

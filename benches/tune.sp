@@ -45,8 +45,11 @@ option numdgt=10
 * under 1e-4 before the first of three 20-cycle windows spaced by tau = 12 ns
 * (meas.tune --tau-ns in the post line): about 45 + 2 x 12 + 10 ns
 let tstop = 80e-9
-* tmax 4 ps: over 100 samples a period, so crossing interpolation adds
-* under 1e-6 to a frequency
+* tmax 5 ps: the step that the runs take (tmax, not the truncation error,
+* sets it). Over 70 samples a period, so crossing interpolation adds under
+* 1e-5. The trapezoidal rule reads an LC oscillator low by about
+* (w h)^2/12, 5e-4 at 2.6 GHz with h = 5 ps (one tt point, band 10 at
+* 0.9 V: 2.21878 GHz at 4 ps, 2.21766 GHz at 8 ps, in line with it).
 save vdd xdut.outp xdut.outn xdut.xbank.a0 xdut.xbank.b0x xdut.xbank.a1 xdut.xbank.b1x xdut.xbank.g0 xdut.xbank.g1
 op
 let vdd_v = v(vdd)
@@ -71,7 +74,7 @@ foreach band 0 1 2 3
   end
   foreach vc 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40 1.50
     alter vvc dc=$vc
-    tran 4p $&tstop 0 4p
+    tran 5p $&tstop 0 5p
     let outp = v(xdut.outp)
     let outn = v(xdut.outn)
     wrdata tune_b{$band}_v{$vc}.dat outp outn

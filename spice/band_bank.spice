@@ -20,14 +20,19 @@
 * 200 ns, the off-state junction capacitance moving the frequency by
 * hundreds of ppm meanwhile (docs/failures.md). The tune bench prints the
 * largest voltage across any switch (bank_vmax_v).
-* The bit pins are CMOS levels; kit inverters buffer them.
+* The bit pins are CMOS levels; kit inverters take the inverted bits.
 .subckt band_bank outp outn b0 b1 vdd vss
 
 * ---- bit 0 (LSB) -------------------------------------------------------
-* pin buffer: inv_1 then inv_4 (drives 176 um of nfet gate, ~0.3 pF; it
-* only has to settle within the band-change time)
+* pin buffer: the kit's inv_1 gives the inverted bit, and an inverter of
+* 4/2 um drives the gates (176 um of nfet, about 0.3 pF) in about 1 ns,
+* well within the band-change time. (The kit's inv_4 did the same with
+* eight devices; every tune point simulates them.)
 xi0a b0 vss vss vdd vdd b0_n sky130_fd_sc_hd__inv_1
-xi0b b0_n vss vss vdd vdd g0 sky130_fd_sc_hd__inv_4
+xi0p g0 b0_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=5.16 ps=10.32
+xi0n g0 b0_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
 * coupling MIMs: 0.63 pF each (w=l=17.75 um at 2 fF/um2); with the
 * off-state node capacitance they give on - off = 0.57 pF per side
 xc0p outp a0 sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75
@@ -51,7 +56,10 @@ xrb0b outn b0x vss sky130_fd_pr__res_high_po w=0.35 l=19.3
 
 * ---- bit 1 (MSB): twice bit 0 -----------------------------------------
 xi1a b1 vss vss vdd vdd b1_n sky130_fd_sc_hd__inv_1
-xi1b b1_n vss vss vdd vdd g1 sky130_fd_sc_hd__inv_4
+xi1p g1 b1_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=5.16 ps=10.32
+xi1n g1 b1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
 * coupling MIMs: 1.26 pF each (w=l=25.15 um): on - off = 1.14 pF per side
 xc1p outp a1 sky130_fd_pr__cap_mim_m3_1 w=25.15 l=25.15
 xc1n outn b1x sky130_fd_pr__cap_mim_m3_1 w=25.15 l=25.15

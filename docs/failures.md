@@ -1,0 +1,87 @@
+# Design failures met, with cause and fix
+
+Each note names the run that showed it. Scratch runs were `signoff sim` of a
+block bench at the corner named, on the schematic; they are not in CI.
+
+## clk_buf: duty cycle 55-61% with the kit's nand2 as enable gate
+- Seen: first cut of a clock channel as self-biased inverter, inverter,
+  sky130_fd_sc_hd__nand2_2 (gated by en), sky130_fd_sc_hd__clkinv_4, driven
+  by a 0.45 V, 2.4 GHz sine per side into 2 x clkinv_4 and 20 fF: duty of
+  clk 55% at tt, 61% at ss_cold and ss_hot (scratch buffer bench, all five
+  corners, 2026-12-23). Moving the self-bias feedback to the nand's output
+  (three inversions, a duty-correcting loop of gain vdd/(pi A)) brought it
+  only to 53-57%.
+- Cause: the nand2's two series nfets raise its trip point well above the
+  mean of its input, whose edges are still slow two stages from the tank;
+  the clkinv_4 then adds its own skew on the nand's slow output.
+- Fix: four stages of one p/n ratio (2.5), each twice the one before, the
+  last driving the load; en cuts the first stage's class-A current with a
+  footer and holds its output high with a pull-up, so the clock sits low.
+  Mean output 48-50.5% of vdd at all five corners (same scratch bench).
+
+## tail_mirror: enable kick of the tail current
+- Seen: with the enable switch in the tail's drain, the tail current was
+  17% high 10 ns after en and 9% high at 20 ns (tail_mirror driving
+  vco_core in a 2 nH / 5 pF tank, scratch transient).
+- Cause: the tail device goes from triode (power-down) to saturation; its
+  channel charge drops and kicks the shared gate node, which the 50 uA
+  diode recovers in about 12 ns.
+- Fix: a dummy PMOS capacitor (14 units) on the gate node, driven by the
+  buffered en, takes the opposite charge; within +-2% of the final current
+  10 ns after en at all five corners.
+
+## tail_mirror: corner spread of the tail current with short devices
+- Seen: at L = 0.35 um the tail current spread about 10% over the corners
+  (3.36 mA at ff_hot).
+- Cause: pfet_01v8 output conductance, with the tail's Vsd ranging 0.38 to
+  0.74 V over the corners.
+- Fix: L = 0.75 um and a 12 kohm resistor in the reference diode's drain, so
+  the reference device runs at about the tail's Vsd; about 6%/V left.
+
+## vco_core: PMOS gate bias at half the common mode starved the tail
+- Seen: k = 0.5 left the tail leg 0.28 V at the ss_cold operating point and
+  its current at 2.72 mA (core bench, ss_cold).
+- Cause: the PMOS gate at k Vcm sets the tail node at k Vcm + Vsg_p; k too
+  high eats the tail's room.
+- Fix: k = 0.4 and a 300 um enable switch: tail Vsd 0.568 V while
+  oscillating at ss_cold (core bench).
+
+## core bench: a second core copy made the bench take 4.5 minutes
+- Cause: a replica core biased through a 1 H / 1 F AC network.
+- Fix: one copy; the tank's known admittance is subtracted in the .ac, and
+  the AC couplers are set to 1e-18 F before the transient.
+
+## Frequency settling: slow bias nodes failed the frequency windows
+Long runs (200 ns, one tune point, band 00, Vctrl 0.3 and 1.4 V, ss_hot and
+tt; frequency in 20-cycle windows and the cycle-averaged voltage of each
+bias node, scratch runs of 2026-12-23) found four slow nodes, each fixed at
+its cause:
+- **Band-bank off nodes.** At start-up the tank's common mode falls by about
+  0.15 V; the off nodes followed through their MIMs and recovered through
+  R_b (40 kohm) to vm (a 2 x 93 kohm divider with 0.2 pF): 200 ns, with
+  the off-state junction capacitance moving the frequency by 30-500 ppm.
+  Lowering R_b and stiffening vm was not enough: the vm pass pfet had its
+  n-well at vdd, so at ss_hot its |Vt| with 0.9 V of body bias reached its
+  0.85 V of Vsg and it barely conducted. Fix: R_b across each MIM, so the
+  off node takes its own tank node's DC and follows the common mode with no
+  charge to move; vm, its divider and the pass devices are gone. The off
+  nodes now sit at the tank's common mode (about 0.5 V), which also keeps
+  the switch's terminals under about 1.1 V (second review, case 1).
+- **Ladder taps.** The segments' mean channel charge changes when the swing
+  starts and kicked the taps by a few mV; with 0.2 mA through about 3.8 kohm
+  and 4 pF per tap they relaxed with about 55 ns. Fix: 1.0 mA through a
+  fifth of the resistance (each step five equal units in parallel, so the
+  tap ratios hold), the mirror's ladder leg five times wider.
+- **Tail gate node (pb).** The tail's drain kicks pb through Cgd at
+  start-up; pb (about 11 pF) fed by the 50 uA reference diode (0.5 mS)
+  relaxed with about 20 ns and moved the frequency by about 15 ppm for
+  100 ns. Fix: the pin's 50 uA is copied x4 into a 4-unit reference at
+  200 uA: four times the gm, about 5 ns. The nfet mirror of that copy first
+  ran out of saturation at ss_cold (its drain sits only 0.25 V up; 176 uA
+  instead of 200); it is now a 320/2 nfet_01v8_lvt pair (188 uA there,
+  tail 2.70 mA).
+- **Varactor gates** relax with 8-11 ns (R_g times C_c + C_gate, set by the
+  network's Q >= 40); they remain the slowest node, and the benches state
+  12 ns as the slowest bias time constant and run 80 ns per point.
+After the fixes the frequency error at band 10, 0.9 V, tt fell 403, 61,
+9.9, 1.7 ppm at 23, 41, 59, 77 ns (about 10 ns of time constant).
