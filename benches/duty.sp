@@ -3,7 +3,8 @@ duty: buffer duty cycle into its load at 2.4 GHz
 * the frequency of each band at Vctrl 0.3 and 1.4 V, picks the band whose
 * range holds 2.4 GHz nearest its middle, and searches Vctrl by secants
 * from that band's two ends until the tank runs within 1 MHz of 2.4 GHz
-* (each search run: 40 ns, frequency over 20 cycles after 30 ns). Then
+* (each search run: 40 ns, frequency over 20 cycles after 25 ns, which
+* fit in the run down to 1.35 GHz). Then
 * one long run writes duty.dat (time, outp, outn, clk_p, clk_n) and
 * meas.duty (the post script) checks the frequency (2.4 GHz +- 5 MHz) and
 * takes the duty cycle of each output at vdd/2 over whole periods.
@@ -45,7 +46,6 @@ set vdd_s = "$&vdd_v"
 set ftarget = 2.4e9
 set best = 1e9
 set bandbest = -1
-* one search run: 40 ns, frequency over 20 cycles after 30 ns
 foreach band 0 1 2 3
   let b0v = 0
   let b1v = 0
@@ -64,16 +64,16 @@ foreach band 0 1 2 3
   alter vvc dc=0.3
   tran 5p 40n 0 5p
   let vd = v(xdut.outp) - v(xdut.outn)
-  meas tran ta when vd=0 rise=1 td=30n
-  meas tran tb when vd=0 rise=21 td=30n
+  meas tran ta when vd=0 rise=1 td=25n
+  meas tran tb when vd=0 rise=21 td=25n
   let fq = 20/(tb - ta)
   set fhi = "$&fq"
   destroy all
   alter vvc dc=1.4
   tran 5p 40n 0 5p
   let vd = v(xdut.outp) - v(xdut.outn)
-  meas tran ta when vd=0 rise=1 td=30n
-  meas tran tb when vd=0 rise=21 td=30n
+  meas tran ta when vd=0 rise=1 td=25n
+  meas tran tb when vd=0 rise=21 td=25n
   let flo = 20/(tb - ta)
   * distance of 2.4 GHz from the band's middle, in units of its range
   let dist = abs($ftarget - ($fhi + flo)/2)/($fhi - flo)
@@ -119,8 +119,8 @@ while $it < 8
   alter vvc dc=$vmid
   tran 5p 40n 0 5p
   let vd = v(xdut.outp) - v(xdut.outn)
-  meas tran ta when vd=0 rise=1 td=30n
-  meas tran tb when vd=0 rise=21 td=30n
+  meas tran ta when vd=0 rise=1 td=25n
+  meas tran tb when vd=0 rise=21 td=25n
   let fq = 20/(tb - ta)
   set fmid = "$&fq"
   let err = fq - $ftarget

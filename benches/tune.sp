@@ -43,8 +43,10 @@ option numdgt=10
 * run length: the gates, stepped by about 40 mV as the tank's common mode
 * falls at start-up, relax with up to 11.4 ns (ss_hot) and the error must be
 * under 1e-4 before the first of three 20-cycle windows spaced by tau = 12 ns
-* (meas.tune --tau-ns in the post line): about 45 + 2 x 12 + 10 ns
-let tstop = 80e-9
+* (meas.tune --tau-ns in the post line): about 45 + 2 x 12 + 10 ns; at
+* 80 ns the windows of ss_cold's 1.1-1.3 V points spread by up to 97 ppm
+* (first full run), so 90 ns
+let tstop = 90e-9
 * tmax 5 ps: the step that the runs take (tmax, not the truncation error,
 * sets it). Over 70 samples a period, so crossing interpolation adds under
 * 1e-5. The trapezoidal rule reads an LC oscillator low by about
@@ -92,7 +94,7 @@ foreach band 0 1 2 3
     let s9 = abs(v(xdut.xbank.b1x) - v(xdut.xbank.g1))
     let s10 = abs(v(xdut.xbank.a1) - v(xdut.xbank.b1x))
     foreach sv s1 s2 s3 s4 s5 s6 s7 s8 s9 s10
-      meas tran bank_vmax_v max $sv from=60n to=80n
+      meas tran bank_vmax_v max $sv from=70n to=90n
     end
     destroy all
   end
