@@ -34,9 +34,11 @@ One block a file in spice/; benches in benches/; measurement code in meas/.
 
 From `signoff run signoff/alyon.toml` on commit 79affb9 (2026-12-24, on
 the schematic netlists: nothing is drawn or extracted yet), its
-spec/table.md as written; verdict SIGNOFF OPEN with the rows of
-signoff/pending. The supply-current and project rows at one corner say so
-in their row.
+spec/table.md as written. The clean-clone CI run of commit e9bb885 (same
+circuits and benches) gave the same figures to the last digit and the
+verdict SIGNOFF OPEN, with the open rows of signoff/pending; it took 39
+minutes on this 8-core machine. Rows with one corner name it in their
+reason (supply current: tt; tail Vsd: ss_cold; core conductance: ss_hot).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

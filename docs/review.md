@@ -17,7 +17,7 @@ their figure.
 | R7 noise, settling and start-up | separate tail and ladder legs; ladder on in power-down; each noise term printed | `tail_mirror` (two legs, ladder always on); bench `pnoise` prints each term (an estimate); bench `startup` | built; the estimate misses -115 (stretch): -110.7 to -113.9 dBc/Hz, its FM terms upper bounds |
 | R8 frequency settled only with the bias | a frequency only when windows agree; runs long enough | `meas` settling rule (three windows spaced by the slowest bias time constant, with projected drift), pytest `slow_chirp` cases | built; tests pass |
 | R9 start-up passes a dead oscillator | kick at enable; envelope at enable < 10% of final; floor at half the computed amplitude | `meas.startup`, pytest `never-starting` case; bench `startup` | built; tests pass |
-| R10 CI run time | one tt point timed; CI under 60 min on 8 cores | `.ci/run` prints its duration | tune at 90 ns a point: about 29 minutes a corner, all corners at once; the sign-off run took 30 minutes in the working tree |
+| R10 CI run time | one tt point timed; CI under 60 min on 8 cores | `.ci/run` prints its duration | met: the clean-clone CI run of commit e9bb885 took 2332 s (39 min) on 8 cores; tune, at 90 ns a point, takes about 29 minutes a corner with all corners at once |
 | case 1 off-state bank switch stress | no device voltage above 1.95 V | row `bank_switch_vmax` from the tune bench (every point, every corner) | fixed: off nodes biased from the tank's own DC through R_b |
 | case 2 settling accepts slow drift | windows a slowest time constant apart; projected drift | `meas` settling rule; pytest `slow_chirp` | fixed |
 | case 3 tap plan vs flat band rule | top tap at ss_hot plus gate swing <= 0.8 V | `cv` runs; var_net's sizing notes | open: no tap plan meets the V_GB rule with a top tap above 0.3 V; dC/dV > 0 is held by weight instead (segment 0 on vss, large) |
