@@ -22,8 +22,9 @@
 *   R_b/5 (5 units in parallel): same Vsg per unit as M_ref, so I_lad =
 *   20 x 50 uA by construction, with degeneration gm*R_lad of about 2
 *   (device noise / 9 in power).
-*   iref pin voltage: vdd - Vsg(M_in), about 0.6 V at ss_cold and 0.85 V at
-*   tt (op runs to confirm in the core bench): the sink must comply to 0.5 V.
+*   iref pin voltage: vdd - Vsg(M_in): 0.44 V at ss_cold, 0.61 V at tt,
+*   0.82 V at ff_hot (operating point of this block alone, scratch run of
+*   2026-12-23): the sink must comply down to 0.4 V.
 * Tail leg enable: a pfet switch in series with the drain (gate switching
 *   would have to recharge about 10 pF of tail gate from a 50 uA diode).
 *   Drain switching alone kicks pb: when the tail device leaves triode

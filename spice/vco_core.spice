@@ -34,9 +34,12 @@
 * and costs tank capacitance (budget 1.2 pF per side incl. ~10% of Cc as MIM
 * bottom plate, which this model does not contain).
 *
-* Measured (benches/core.sp through signoff sim, schematic):
-*   gneg_ms 14.39 at ss_hot (13.5 asked), 14.15 ff_hot, 16.51 tt, 18.15 ss_cold,
-*   18.03 ff_cold; tail_vsd_v while oscillating 0.568 V at ss_cold (0.2 asked);
+* Measured (benches/core.sp through signoff sim, schematic), with the first
+* tail mirror (one-unit reference): gneg_ms 14.39 at ss_hot (13.5 asked),
+*   14.15 ff_hot, 16.51 tt, 18.15 ss_cold, 18.03 ff_cold; tail_vsd_v while
+*   oscillating 0.568 V at ss_cold (0.2 asked). With the present mirror
+*   (signoff run on commit 79affb9): gneg_ms 14.21 at ss_hot, tail_vsd_v
+*   0.583 V at ss_cold;
 *   core capacitance per side at 2.2 GHz 0.98 pF tt, 1.00 pF ss_cold, plus
 *   ~0.15 pF of MIM bottom plate not in the model: about 1.13-1.15 pF (1.2 pF).
 *
