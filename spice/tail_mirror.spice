@@ -26,15 +26,19 @@
 *   0.82 V at ff_hot (operating point of this block alone, scratch run of
 *   2026-12-23): the sink must comply down to 0.4 V.
 * Tail leg enable: a pfet switch in series with the drain (gate switching
-*   would have to recharge about 10 pF of tail gate from a 50 uA diode).
+*   would have to recharge about 10 pF of tail gate from the reference).
 *   Drain switching alone kicks pb: when the tail device leaves triode
 *   (Vsd = 0 in power-down) for saturation its channel charge drops by about
-*   1/3 Cox W L Vov and pb (about 10 pF, 0.5 mS) recovers in about 12 ns:
-*   measured +17% tail current 10 ns after en, +9% at 20 ns. A dummy PMOS
+*   1/3 Cox W L Vov and pb recovers through the reference's gm. On the first
+*   cut (50 uA reference, pb about 10 pF and 0.5 mS, about 12 ns) this was
+*   measured as +17% tail current 10 ns after en, +9% at 20 ns. A dummy PMOS
 *   capacitor on pb (14 units, S/D driven by the buffered en, e3) takes the
 *   opposite charge, Cox W_d L Vov, that tracks the same Vov over corners:
 *   measured within +-2% of the final tail current from 10 ns after en at all
-*   five corners (ngspice, this block driving vco_core in the 2 nH / 5 pF tank).
+*   five corners (ngspice, first-cut block driving vco_core in the 2 nH / 5 pF
+*   tank). The dummy was sized on that first cut; with the 200 uA reference
+*   (four times the gm) it was not re-fitted: the startup bench's t90 of
+*   6.7-10.5 ns (signoff run on commit 79affb9) is the check that stands.
 * No slow filter on the tail leg.
 * Measured on the first cut (one-unit 50 uA reference; ngspice, this block +
 * vco_core in the 2 nH / 5 pF tank, 50 uA

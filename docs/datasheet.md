@@ -34,7 +34,7 @@ for Wireless Communications").
 |---|---|
 | vdd, vss | supply 1.71-1.89 V |
 | vctrl | control, 0.2-1.5 V; no DC current (gates through res_high_po) |
-| iref | reference input: a 50 uA sink to vss, the same at every corner (an input requirement); the pin sits a pfet Vsg below vdd, about 0.45 V at ss -20 C, so the sink must comply to 0.4 V |
+| iref | reference input: a 50 uA sink to vss, the same at every corner (an input requirement); the pin sits a pfet Vsg below vdd, 0.44 V at ss_cold, 0.61 V at tt (operating point of tail_mirror alone, scratch run of 2026-12-23), so the sink must comply down to 0.4 V |
 | en | CMOS level; 0 stops the tail and the buffers, holds clk_p and clk_n low; the reference and the ladder leg stay on |
 | b1, b0 | band code, CMOS levels; 00 highest band, 11 lowest |
 | clk_p, clk_n | clock outputs, each into 2 x sky130_fd_sc_hd__clkinv_4 and 20 fF |
