@@ -12,6 +12,7 @@ Commands (python3 -m ..., run from the project root; each prints tables as
   meas.duty DIR --vdd X --target-ghz 2.4 --tol-mhz 5 --tau-ns T
   meas.pushing DIR --dv 0.05 --tau-ns T
   meas.idd DIR --tau-ns T
+  meas.pnoise DIR --tau-ns T --temp-c C
   meas.freq FILE --tau-ns T        (diagnostic, one record)
 The settling rule and its numbers are in meas.core's docstring.
 """

@@ -48,11 +48,23 @@ VCTRL = (0.775, 0.8, 0.825)
 
 
 def noise_density(path: Path) -> float:
-    """The one value of a wrdata file of onoise_spectrum at 1 MHz (V/sqrt(Hz))."""
+    """The one value of a wrdata file of onoise_spectrum at 1 MHz (V/sqrt(Hz)).
+
+    The file must hold the header ``frequency onoise_spectrum`` (wr_vecnames)
+    and one whole row at 1 MHz with a finite positive density.
+    """
     try:
-        lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+        text = path.read_text()
     except OSError as e:
         raise MeasError(f"{path}: cannot read: {e.strerror}") from None
+    lines = [ln.split() for ln in text.splitlines() if ln.strip()]
+    if not lines:
+        raise MeasError(f"{path}: empty file")
+    if not text.endswith("\n"):
+        raise MeasError(f"{path}: last row has no end of line (file cut while written?)")
+    if [c.lower() for c in lines[0]] != ["frequency", "onoise_spectrum"]:
+        raise MeasError(f"{path}: header is '{' '.join(lines[0])}', expected 'frequency"
+                        f" onoise_spectrum' (set wr_vecnames; write onoise_spectrum)")
     rows = []
     for ln in lines[1:]:
         try:
@@ -60,7 +72,8 @@ def noise_density(path: Path) -> float:
         except ValueError:
             raise MeasError(f"{path}: unparsed line: {' '.join(ln)}") from None
     if len(rows) != 1 or len(rows[0]) != 2:
-        raise MeasError(f"{path}: expected one row of frequency and density, found {len(rows)} rows")
+        raise MeasError(f"{path}: expected one row of frequency and density, found"
+                        f" {len(rows)} rows")
     f, v = rows[0]
     if not (abs(f - FM) < 1e-3 * FM and math.isfinite(v) and v > 0):
         raise MeasError(f"{path}: not a positive density at 1 MHz: {f:g} Hz, {v:g}")

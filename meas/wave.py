@@ -14,8 +14,9 @@ long runs with tiny steps may need so that time stays strictly increasing).
 
 Anything else fails with :class:`MeasError`: no header, a repeated ``time``
 column (``wr_singlescale`` not set), a missing vector, a row with a different
-number of fields (a file cut while written), a number that does not parse,
-a NaN or infinity, or a time that does not strictly increase.
+number of fields or a last row without its end of line (a file cut while
+written), a number that does not parse, a NaN or infinity, or a time that
+does not strictly increase.
 """
 
 from __future__ import annotations
@@ -84,11 +85,23 @@ def read_wrdata(path, names) -> dict[str, np.ndarray]:
         raise MeasError(f"{path}: unreadable data (file cut or corrupt?): {why}") from None
     if data.shape[1] != len(cols):
         raise MeasError(f"{path}: {data.shape[1]} data columns but {len(cols)} names in header")
+    if not ends_with_newline(path):
+        raise MeasError(f"{path}: last row has no end of line (file cut while written?)")
     out = {"time": data[:, 0]}
     for want, k in index.items():
         out[want] = data[:, k]
     check_record(out, str(path))
     return out
+
+
+def ends_with_newline(path) -> bool:
+    """True if the file's last byte is a newline (ngspice ends every row with one)."""
+    with Path(path).open("rb") as fh:
+        fh.seek(0, 2)
+        if fh.tell() == 0:
+            return False
+        fh.seek(-1, 2)
+        return fh.read(1) == b"\n"
 
 
 def check_record(rec: dict[str, np.ndarray], what: str = "record") -> None:

@@ -31,6 +31,8 @@ from meas import (MeasError, drift_test, read_wrdata, settle_frequency,  # noqa:
 from meas.core import Window  # noqa: E402
 from meas.startup import startup_run  # noqa: E402
 
+K_BOLTZMANN = 1.380649e-23
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -80,12 +82,13 @@ def tune(d, tau=g.TUNE_TAU_NS):
 TUNE_FIGS = {"f_low_ghz", "f_high_ghz", "overlap_mhz", "kvco_ratio", "amp_min_v"}
 
 
-def check_tune(figs, bands):
-    """The tune files carry 16.6 samples a period, about the least meas accepts
-    (16): linear interpolation of the crossings then errs by up to about 1e-5
-    of a 20-cycle window's frequency (25 kHz), about 1% on a Kvco ratio built
-    from 50-mV steps of 9 to 15 MHz. The tolerances below are set on that."""
-    exp = g.tune_expected(bands)
+def check_tune(figs, overlay="tune"):
+    """The tune files carry about 16.6 samples a period, about the least meas
+    accepts (16): linear interpolation of the crossings then errs by up to
+    about 1e-5 of a 20-cycle window's frequency (25 kHz), about 1% on a Kvco
+    ratio built from 50-mV steps of 8 to 14 MHz. The tolerances below are set
+    on that."""
+    exp = g.tune_expected(overlay)
     assert set(figs) == TUNE_FIGS
     assert figs["f_low_ghz"] == pytest.approx(exp["f_low_ghz"], abs=5e-5)
     assert figs["f_high_ghz"] == pytest.approx(exp["f_high_ghz"], abs=5e-5)
@@ -144,21 +147,79 @@ def test_bad_files_fail(tmp_path, text, words):
 
 
 # ----------------------------------------------------------------------------
-# tune: a set Kvco, worst band last (base) and first (overlay)
+# tune: a set Kvco law peaking inside 0.5..1.2 V; worst band last (base),
+# first and in the middle (overlays); least amplitude in the middle on outn
+# (base), first and last on outp (overlays)
+
+def worst_band(overlay):
+    ratios = g.tune_expected(overlay)["ratios"]
+    return max(ratios, key=ratios.get)
+
 
 def test_tune_set_kvco_worst_band_last():
     r = tune(CASES / "tune")
     assert r[0] == 0, r[3]
-    check_tune(r[1], g.TUNE)
-    assert g.tune_expected(g.TUNE)["kvco_ratio"] == g.TUNE[3]["ratio"]   # worst is band 3
+    check_tune(r[1])
+    assert worst_band("tune") == 3
 
 
 def test_tune_set_kvco_worst_band_first(tmp_path):
     r = tune(compose(tmp_path, "tune", "tune_worst_b0"))
     assert r[0] == 0, r[3]
-    bands = {**g.TUNE, 0: g.TUNE_WORST_B0}
-    check_tune(r[1], bands)
-    assert r[1]["kvco_ratio"] == pytest.approx(g.TUNE_WORST_B0["ratio"], rel=1.2e-2)
+    check_tune(r[1], "tune_worst_b0")
+    assert worst_band("tune_worst_b0") == 0
+
+
+def test_tune_set_kvco_worst_band_middle(tmp_path):
+    r = tune(compose(tmp_path, "tune", "tune_worst_b2"))
+    assert r[0] == 0, r[3]
+    check_tune(r[1], "tune_worst_b2")
+    assert worst_band("tune_worst_b2") == 2
+
+
+@pytest.mark.parametrize("overlay", ["tune", *g.TUNE_WORST])
+def test_tune_laws_peak_inside_the_range(overlay):
+    """The laws themselves: in every band the largest and smallest |Kvco| lie
+    inside 0.5..1.2 V, not at its first or last interval; both orders occur;
+    the worst band's first and last intervals give a ratio far from its own."""
+    bands = g.tune_bands(overlay)
+    order = set()
+    for b, p in bands.items():
+        k = g.tune_kvco(p)
+        assert k.size == 14 and np.all(k > 0)
+        i_max, i_min = int(np.argmax(k)), int(np.argmin(k))
+        assert 0 < i_max < 13 and 0 < i_min < 13, (b, i_max, i_min)
+        order.add(i_max < i_min)
+    assert order == {True, False}
+    k = g.tune_kvco(bands[worst_band(overlay)])
+    assert max(k[0], k[-1]) / min(k[0], k[-1]) < 0.9 * k.max() / k.min()
+
+
+def test_tune_laws_peak_just_outside_the_range():
+    """Band 1's largest |Kvco| of 0.55..1.25 V is at 1.20-1.25 V, band 2's
+    smallest of 0.45..1.15 V at 0.45-0.50 V: a Kvco range off by one step
+    gives a worst ratio other than the set one."""
+    def k_over(p, lo, hi):
+        v = [x for x in g.GRID if lo - 1e-9 <= x <= hi + 1e-9]
+        return np.array([(g.tune_f(p, v[i]) - g.tune_f(p, v[i + 1])) / 0.05
+                         for i in range(len(v) - 1)])
+    worst = g.tune_expected()["kvco_ratio"]
+    k1 = k_over(g.TUNE[1], 0.55, 1.25)
+    assert np.argmax(k1) == 13 and k1.max() / k1.min() > 1.05 * worst
+    k2 = k_over(g.TUNE[2], 0.45, 1.15)
+    assert np.argmin(k2) == 0 and k2.max() / k2.min() > 1.05 * worst
+
+
+@pytest.mark.parametrize("overlay", list(g.AMP_LEAST))
+def test_tune_least_amplitude_any_point_either_side(tmp_path, overlay):
+    b, v, side, amp = g.AMP_LEAST[overlay]
+    d = CASES / "tune" if overlay == "tune" else compose(tmp_path, "tune", overlay)
+    r = tune(d)
+    assert r[0] == 0, r[3]
+    check_tune(r[1], overlay)
+    assert r[1]["amp_min_v"] == pytest.approx(amp, rel=5e-3)
+    ap, an = g.tune_amp(b, v, overlay)
+    assert (ap < an) == (side == "p")
 
 
 def test_tune_table_for_people():
@@ -169,9 +230,10 @@ def test_tune_table_for_people():
 
 
 def test_tune_non_monotonic_band_fails(tmp_path):
-    # 2.700, 2.705, 2.710, 2.700, 2.690 GHz at 0.30 .. 0.50 V in band 0
-    assert_fails(tune(compose(tmp_path, "tune", "tune_nonmono_b0")),
-                 "band 0", "non-monotonic", "0.30 -> 0.35", "0.35 -> 0.40")
+    # band 0 rises 5 and 5 MHz over 0.30 -> 0.35 -> 0.40 V, then falls
+    r = tune(compose(tmp_path, "tune", "tune_nonmono_b0"))
+    assert_fails(r, "band 0", "non-monotonic", "0.30 -> 0.35", "0.35 -> 0.40")
+    assert "0.40 -> 0.45" not in r[3]
 
 
 def test_tune_missing_grid_point_fails(tmp_path):
@@ -189,6 +251,14 @@ def test_tune_off_grid_or_repeated_point_fails(tmp_path):
     assert_fails(tune(d), "same point")
     (d / "tune_b1_v0.80.dat").rename(d / "tune_b1_v0.82.dat")
     assert_fails(tune(d), "not an expected point")
+
+
+def test_tune_file_cut_inside_its_last_number_fails(tmp_path):
+    # the last row still has all its fields, its last number is short
+    d = compose(tmp_path, "tune")
+    f = d / "tune_b2_v0.6.dat"
+    f.write_text(f.read_text()[:-3])
+    assert_fails(tune(d), "tune_b2_v0.6.dat", "no end of line")
 
 
 @pytest.mark.parametrize("overlay, words", [
@@ -307,6 +377,28 @@ def test_duty_truncated_fails():
     assert_fails(duty("duty_cut"), "unreadable")
 
 
+def test_duty_clock_not_at_tank_frequency_fails():
+    """clk_p at half the tank frequency, clk_n 0.3% fast: each output is held
+    to the tank on its own."""
+    c = g.DUTY_CLK_OFF
+    r = duty("duty_clk_off")
+    assert_fails(r, "v(clk_p) runs at", "v(clk_n) runs at", "missed or extra edges")
+    for col, rate in (("v(clk_p)", c["p_rate"]), ("v(clk_n)", c["n_rate"])):
+        m = re.search(re.escape(col) + r" runs at ([\d.]+) MHz, the tank at ([\d.]+) MHz", r[3])
+        assert m, r[3]
+        assert float(m.group(2)) == pytest.approx(c["f"] / 1e6, abs=0.01)
+        assert float(m.group(1)) == pytest.approx(rate * c["f"] / 1e6, rel=1e-4)
+
+
+def test_duty_coarse_clock_edge_fails(tmp_path):
+    """32.6 samples a period: the tank is measurable, the clock edges are not."""
+    f, dp, dn = g.DUTY["duty_p_worse"]
+    g.write_duty(tmp_path / "duty.dat", f, dp, dn, spc=32.618034)
+    r = run("meas.duty", tmp_path, "--vdd", g.DUTY_VDD, "--target-ghz", 2.4, "--tol-mhz", 5,
+            "--tau-ns", g.DUTY_TAU_NS)
+    assert_fails(r, "v(clk_p) crosses vdd/2 inside", "v(clk_n) crosses vdd/2 inside")
+
+
 # ----------------------------------------------------------------------------
 # start-up (review R9)
 
@@ -315,13 +407,28 @@ def startup(d, tau=g.STARTUP_TAU_NS):
                "--tau-ns", tau)
 
 
-def test_startup_t90_worst_run():
-    rc, figs, out, err = startup(CASES / "startup")
+def startup_t90s(overlay="startup"):
+    t90 = {k: v[2] for k, v in g.STARTUP.items()}
+    if overlay in g.STARTUP_WORST:
+        key, t = g.STARTUP_WORST[overlay]
+        t90[key] = t
+    return t90
+
+
+@pytest.mark.parametrize("overlay, position", [("startup", 2), ("startup_worst_b0", 0),
+                                               ("startup_worst_b3", 3)])
+def test_startup_t90_worst_run(tmp_path, overlay, position):
+    d = CASES / "startup" if overlay == "startup" else compose(tmp_path, "startup", overlay)
+    rc, figs, out, err = startup(d)
     assert rc == 0, err
-    worst = max(v[2] for v in g.STARTUP.values())
+    t90 = startup_t90s(overlay)
+    worst = max(t90.values())
+    assert sorted(t90, key=t90.get)[-1] == sorted(t90)[position]      # where the worst run sits
     assert set(figs) == {"t90_ns"}
     # the envelope is read up to about half a period late
     assert worst * 1e9 - 0.05 <= figs["t90_ns"] <= worst * 1e9 + 0.6
+    # and no other run is within that reach of the worst
+    assert sorted(t90.values())[-2] * 1e9 + 0.6 < worst * 1e9 - 0.05
 
 
 @pytest.mark.parametrize("key", sorted(g.STARTUP))
@@ -344,7 +451,7 @@ def test_startup_never_starting_unquantised():
     """The same 1 mV decaying from t = 0, in full precision: crossings remain
     down to 1e-27 V, so the floor and the envelope-at-enable checks must fail it."""
     f = g.STARTUP[(3, 1.4)][0]
-    t = g.uniform_time(g.STARTUP_T_END, f)
+    t = g.uniform_time(110e-9, f)
     vd = g.KICK * np.exp(-t / 2e-9) * np.sin(2 * math.pi * f * t + math.pi / 2)
     with pytest.raises(MeasError) as e:
         startup_run(t, vd, g.T_EN, g.STARTUP_TAU_NS * 1e-9, g.STARTUP_FLOOR)
@@ -369,9 +476,37 @@ def test_startup_amplitude_still_moving_fails(tmp_path):
 
 def test_startup_short_run_fails():
     t, vd = vd_record(CASES / "startup" / "startup_b3_v0.3.dat")
-    keep = t <= 60e-9                                       # under 3 x t90 after enable
-    with pytest.raises(MeasError):
+    keep = t <= 60e-9                                   # under 3 final windows after enable
+    with pytest.raises(MeasError, match="too short"):
         startup_run(t[keep], vd[keep], g.T_EN, g.STARTUP_TAU_NS * 1e-9, g.STARTUP_FLOOR)
+
+
+def late_start(t_end):
+    c = g.STARTUP_LATE
+    t, env, phase = g.startup_record(c["f"], c["a_fin"], c["t90"], t_end, c["kick"])
+    return startup_run(t, env * np.sin(phase), g.T_EN, g.STARTUP_TAU_NS * 1e-9, g.STARTUP_FLOOR)
+
+
+def test_startup_run_shorter_than_3_t90_fails():
+    """t90 40 ns, the run 115 ns after enable: every other check passes."""
+    c = g.STARTUP_LATE
+    with pytest.raises(MeasError) as e:
+        late_start(c["t_end"])
+    msg = str(e.value)
+    assert len(msg.splitlines()) == 1, msg                 # the only reason
+    assert re.search(r"run ends 115\.0 ns after enable, less than 3 x t90 = 12[0-9]\.\d ns",
+                     msg), msg
+    res = e.value.result
+    assert res["settling"].ok
+    assert c["t90"] - 0.05e-9 <= res["t90"] <= c["t90"] + 0.6e-9
+
+
+def test_startup_run_longer_than_3_t90_passes():
+    """Control: the same start-up in a run 125 ns after enable."""
+    c = g.STARTUP_LATE
+    res = late_start(c["t_end_long"])
+    assert c["t90"] - 0.05e-9 <= res["t90"] <= c["t90"] + 0.6e-9
+    assert 3 * res["t90"] < c["t_end_long"] - g.T_EN
 
 
 def test_startup_missing_run_fails(tmp_path):
@@ -392,10 +527,13 @@ def test_pushing_worst_band_last():
     assert figs == {"pushing_mhz_v": pytest.approx(45.0, abs=0.05)}
 
 
-def test_pushing_worst_band_first(tmp_path):
-    rc, figs, out, err = pushing(compose(tmp_path, "push", "push_worst_b0"))
+@pytest.mark.parametrize("overlay", list(g.PUSH_WORST))
+def test_pushing_worst_band_first_or_middle(tmp_path, overlay):
+    b, mhz_v = g.PUSH_WORST[overlay]
+    assert abs(mhz_v) > max(abs(v) for v in g.PUSH.values())
+    rc, figs, out, err = pushing(compose(tmp_path, "push", overlay))
     assert rc == 0, err
-    assert figs == {"pushing_mhz_v": pytest.approx(g.PUSH_WORST_B0, abs=0.05)}
+    assert figs == {"pushing_mhz_v": pytest.approx(abs(mhz_v), abs=0.05)}
 
 
 def test_pushing_missing_run_fails(tmp_path):
@@ -405,12 +543,92 @@ def test_pushing_missing_run_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # supply current
 
-def test_idd_worst_band():
-    rc, figs, out, err = run("meas.idd", CASES / "idd", "--tau-ns", g.IDD_TAU_NS)
+@pytest.mark.parametrize("overlay, band", [("idd", 3), ("idd_worst_b0", 0), ("idd_worst_b2", 2)])
+def test_idd_worst_band(tmp_path, overlay, band):
+    idd = dict(g.IDD)
+    if overlay in g.IDD_WORST:
+        b, i = g.IDD_WORST[overlay]
+        idd[b] = i
+    assert max(idd, key=idd.get) == band
+    d = CASES / "idd" if overlay == "idd" else compose(tmp_path, "idd", overlay)
+    rc, figs, out, err = run("meas.idd", d, "--tau-ns", g.IDD_TAU_NS)
     assert rc == 0, err
-    assert figs == {"idd_ma": pytest.approx(max(g.IDD.values()) * 1e3, abs=1e-3)}
+    assert figs == {"idd_ma": pytest.approx(max(idd.values()) * 1e3, abs=1e-3)}
 
 
 def test_idd_source_not_delivering_fails(tmp_path):
     assert_fails(run("meas.idd", compose(tmp_path, "idd", "idd_sign_b1"), "--tau-ns", g.IDD_TAU_NS),
                  "idd_b1.dat", "not negative")
+
+
+# ----------------------------------------------------------------------------
+# phase-noise estimate: each term against the formulas of meas.pnoise's
+# docstring, evaluated here from the generator's inputs
+
+PN_TEMP_C = 27.0
+
+
+def pnoise(d, temp_c=PN_TEMP_C):
+    return run("meas.pnoise", d, "--tau-ns", g.PNOISE_TAU_NS, "--temp-c", temp_c)
+
+
+def pnoise_by_hand(temp_c):
+    """(tank, gates, taps) in dBc/Hz at 1 MHz: Leeson with F = 2, Q = 12 and
+    2 nH differential; the gate and tap FM terms with the largest densities."""
+    pn, fm, q, l_diff, f_noise = g.PNOISE, 1e6, 12.0, 2e-9, 2.0
+    f0, kvco = pn["f0"], pn["kvco"]
+    amp_d = 2 * min(pn["ap"], pn["an"])
+    r_p = q * 2 * math.pi * f0 * l_diff
+    p_s = amp_d ** 2 / (2 * r_p)
+    tank = 2 * f_noise * K_BOLTZMANN * (temp_c + 273.15) / p_s * (f0 / (2 * q * fm)) ** 2
+    gates = kvco ** 2 * max(pn["gates"]) ** 2 / 2 / (2 * fm ** 2)
+    taps = kvco ** 2 * max(pn["taps"]) ** 2 / (2 * fm ** 2)
+    return tuple(10 * math.log10(x) for x in (tank, gates, taps))
+
+
+@pytest.mark.parametrize("temp_c", [PN_TEMP_C, 125.0])
+def test_pnoise_terms_by_hand(temp_c):
+    rc, figs, out, err = pnoise(CASES / "pnoise", temp_c)
+    assert rc == 0, err
+    assert set(figs) == {"pn_tank_dbc", "pn_gates_dbc", "pn_taps_dbc", "pn_f0_ghz", "pn_1mhz_dbc"}
+    tank, gates, taps = pnoise_by_hand(temp_c)
+    # f0 and Kvco from 20-cycle windows at 16.6 samples a period: Kvco from a
+    # 10.5 MHz difference errs by up to about 0.7% (0.06 dB); the amplitude
+    # comes from 4-digit samples. A wrong factor of sqrt(2) is 1.5 dB.
+    assert figs["pn_f0_ghz"] == pytest.approx(g.PNOISE["f0"] / 1e9, abs=5e-5)
+    assert figs["pn_tank_dbc"] == pytest.approx(tank, abs=0.1)
+    assert figs["pn_gates_dbc"] == pytest.approx(gates, abs=0.1)
+    assert figs["pn_taps_dbc"] == pytest.approx(taps, abs=0.1)
+    total = 10 * math.log10(sum(10 ** (x / 10) for x in (tank, gates, taps)))
+    assert figs["pn_1mhz_dbc"] == pytest.approx(total, abs=0.1)
+
+
+def test_pnoise_terms_are_comparable():
+    """No term hides under the others in the sum (all within 6 dB), and the
+    largest densities are neither the first nor the last of their kind."""
+    terms = pnoise_by_hand(PN_TEMP_C)
+    assert max(terms) - min(terms) < 6
+    for dens in (g.PNOISE["gates"], g.PNOISE["taps"]):
+        k = dens.index(max(dens))
+        assert 0 < k < len(dens) - 1
+
+
+PN_BAD = {
+    "pnoise_freq_t2": "pn_noise_t2.dat: not a positive density at 1 MHz: 1e+07 Hz",
+    "pnoise_garbled_g1": "pn_noise_g1.dat: unparsed line",
+    "pnoise_cut_g2": "pn_noise_g2.dat: last row has no end of line",
+    "pnoise_rows_g3": "pn_noise_g3.dat: expected one row of frequency and density, found 2",
+    "pnoise_nohead_t1": "pn_noise_t1.dat: header is '1.0000000000e+06 2.7000000000e-09'",
+    "pnoise_vector_t3": "pn_noise_t3.dat: header is 'frequency inoise_spectrum'",
+    "pnoise_nan_g0": "pn_noise_g0.dat: not a positive density at 1 MHz: 1e+06 Hz, nan",
+}
+
+
+@pytest.mark.parametrize("overlay", list(PN_BAD))
+def test_pnoise_bad_noise_file_fails(tmp_path, overlay):
+    assert_fails(pnoise(compose(tmp_path, "pnoise", overlay)), PN_BAD[overlay])
+
+
+@pytest.mark.parametrize("name", ["pn_noise_g3.dat", "pn_noise_t1.dat", "pn_v0.825.dat"])
+def test_pnoise_missing_file_fails(tmp_path, name):
+    assert_fails(pnoise(compose(tmp_path, "pnoise", drop=[name])), name, "cannot read")
