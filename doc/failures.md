@@ -85,3 +85,55 @@ its cause:
   12 ns as the slowest bias time constant and run 80 ns per point.
 After the fixes the frequency error at band 10, 0.9 V, tt fell 403, 61,
 9.9, 1.7 ppm at 23, 41, 59, 77 ns (about 10 ns of time constant).
+
+## Coverage: the top edge missed at ss_hot (review F1)
+Figures below are scratch one-point transients: the tune deck at one band
+and Vctrl, 60 ns, 5 ps steps, the frequency over the last 15 ns (within
+1e-4 of the tune bench's on the points compared), on the schematic with the
+pre-layout wire loads. f_high is band 00 at 0.3 V, f_low band 11 at 1.4 V,
+"overlap" the least overlap of adjacent bands. Targets on the extracted
+netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
+- Seen: first cut, f_high 2.531 GHz at ss_hot (signoff run on commit
+  79affb9). Per side at ss_hot, band 00, 0.3 V: 3.95 pF, of which the
+  varactor network 2.43 (large-signal; segment 0 alone 1.62), the core 0.99
+  and the bank's off state 0.27. The bank's step is 0.63 pF at ss_hot and
+  0.49 pF at ff_cold (MIM +-11% at the cap corners), so the overlap at
+  ss_hot and the low edge at ff_cold pull against each other.
+- Attempt 1 (the first cut): as above, 2.531 / 2.126 GHz, overlap 23 MHz at
+  ss_hot.
+- Attempt 2, core at higher current: the core's capacitance falls with its
+  width for the same conductance, since gm per width rises with current
+  density. Tail 80 to 84 units (4.1 mA at tt), NMOS 120/0.15, PMOS
+  180/0.15, coupling MIM 21 um: core 0.56 pF per side at ss_hot against
+  0.99, conductance 15.2 mS against 14.2 (core bench), tail Vsd 0.42 V at
+  ss_cold. With the first cut's varactor network: 2.669 / 2.182 GHz, so
+  the top closed and the bottom opened.
+- Attempt 3, varactor network re-weighted: segment weights, coupling and
+  taps searched on a quasi-static model of the segments (unit tables of
+  small-signal and describing-function C(V) from ngspice at each corner,
+  calibrated on the oscillator's points; scratch, not committed). Each
+  candidate was then run in ngspice; the model's errors (up to 8 MHz of
+  overlap, 0.6% at the low edge, the small-signal slope at 0.2 V off by up
+  to 100 fF/V on a 50 mV table) were found that way:
+  - bank +9%, upper segments thin: 2.728 / 2.165 GHz, overlap 7 MHz at
+    ss_hot;
+  - tighter segment 0: 2.756 / 2.174 GHz, but dC/dVctrl -31.6 fF/V at
+    0.2 V, ss_cold (cv) and Kvco ratio 2.085 at ff_cold, band 00;
+  - taps 0.44, 0.54, 0.76 V: 2.731 / 2.177 GHz, overlap 13 MHz, Kvco ratio
+    1.99 (ff_cold);
+  - segment 3 54 units: 2.703 / 2.160 GHz, Kvco 1.85, but dC/dVctrl
+    -24.4 fF/V at 0.2 V, ss_cold;
+  - kept: segment 0 100 units at 0.78 of its Cox, segments 1 and 2 of 4 and
+    5 units, segment 3 54 units, bank 6% above the first cut: 2.687 / 2.157
+    GHz, overlap 18 MHz at ss_hot, Kvco ratio 1.89 (ff_cold, band 00),
+    dC/dVctrl 33.2 fF/V at ss_cold.
+- Cause: the fixed capacitance of the first cut (core width and segment 0)
+  left no room for the corner spread of the MIMs and the taps.
+- Fix: the core at 4.1 mA with narrower pairs, and the network above; the
+  extracted netlists' own capacitance is closed with the bank (below, after
+  extraction).
+- Left: segments 1 and 2 came out small (the search drove them to their
+  floor: at low Vctrl their depletion slopes oppose segment 0's, and
+  segment 0 covers 0.3 to 0.9 V alone); the network's Q falls to 35 at
+  0.2 V, ff_cold (cv), under the architecture's 40; the vctrl pin holds
+  about 25 pF, over the 15 pF target.
