@@ -5,6 +5,7 @@
 #   make tune                                  tt, 1.8 V, 27 C
 #   make tune CORNER=ss VDD=1.71 TEMP=-20      any process with supply and temperature
 #   make startup | make pnoise-est             same CORNER/VDD/TEMP options
+#   make layout                                draws vco_core and var_net into build/layout
 #   make test                                  what CI runs
 #   make signoff                               the whole sign-off run
 
@@ -25,10 +26,25 @@ sim = $(SIGNOFF) sim $(CONFIG) $(1) --corner $(corner_name) $(at_args)
 # the run folder of the last `signoff sim` of a bench
 post_logs = build/signoff/alyon.sim.$(1)/spec/$(1)
 
-.PHONY: tune startup pnoise-est test signoff lock unit help
+.PHONY: tune startup pnoise-est test signoff lock unit help layout
+
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := vco_core var_net
 
 help:
-	@sed -n '2,12p' Makefile
+	@sed -n '2,13p' Makefile
+
+# gds from the block's script; signoff's magic extraction, then its
+# parallel fingers folded into m-instances for the whole-oscillator benches
+layout: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+build/extracted/%.merged.spice: build/layout/%.gds spice/%.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 tune:
 	$(call sim,tune)
@@ -47,10 +63,14 @@ unit:
 lock:
 	$(SIGNOFF) lock
 
-signoff:
+# the drawn blocks' own configurations, then the whole run on their
+# extracted netlists
+signoff: layout
+	$(SIGNOFF) run signoff/vco_core.toml
+	$(SIGNOFF) run signoff/var_net.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # What CI runs: the measurement code's tests, the lock, then the whole
 # sign-off run (its verdict is OPEN while rows stand in signoff/pending;
 # FAIL or ERROR stops CI).
-test: unit lock signoff
+test: unit lock layout signoff

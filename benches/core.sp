@@ -1,31 +1,23 @@
-* core bench: vco_core negative conductance and tail headroom while oscillating
-* vco_core and tail_mirror instantiated directly; one copy of each.
-* 1) .op + .ac: the DC path between outp and outn is the tank itself
-*    (2 nH + 2.51 ohm); differential AC drive (+-0.5 V) through 1 F couplers;
-*    the tank's known admittance is subtracted, leaving the core alone:
-*    gneg_ms = -Re(Y_diff) at 2.2 GHz, c_side_pf = Im(Y per side)/omega
-*    (the MIM model has no bottom plate: add ~10% of the coupling MIM).
-* 2) couplers set to 1e-18 F, then a transient in the lumped tank
-*    (2 nH + 2.51 ohm differential, 5.0 pF per side, low band), kicked by a
-*    0.2 ns, 1 mA differential current pulse; figures over whole cycles
-*    of v(outp)-v(outn) from 20 ns to 30 ns (core settles in about 15 ns).
+core: vco_core negative conductance and tail headroom while oscillating
 
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+* en from a kit inverter; the source sets en's level
+ven vdd en_n {vdd}
+xden en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 iiref iref 0 50u
-* stands for var_net's ladder: 752 ohm at tt, 0.752 V at the 1.0 mA ladder leg
+* stands for var_net's ladder: 752 ohm, 0.752 V at the 1.0 mA ladder leg
 rlad ltop 0 752
 xtm iref en tailm ltop vdd 0 tail_mirror
 vtail tailm tail 0
 xcore outp outn tail vdd 0 vco_core
 
-* tank: 2 nH with 2.51 ohm series (Q 12 at 2.4 GHz), no centre tap
+* tank: 2 nH with 2.51 ohm series (q 12 at 2.4 GHz), 5 pF per side
 ltank outp lm 2n
 rtank lm outn 2.51
 ctp outp 0 5p
 ctn outn 0 5p
 
-* AC drive (open at DC, a short at 2.2 GHz)
+* ac drive: open at dc, a short at 2.2 GHz
 vacp sp 0 dc 0 ac 0.5
 vacn sn 0 dc 0 ac -0.5
 cacp sp outp 1
@@ -43,6 +35,8 @@ let vcm_op_v = (v(outp)+v(outn))/2
 let tail_vsd_op_v = v(vdd)-v(tail)
 print itail_ma vcm_op_v tail_vsd_op_v
 
+* core alone: the tank's known admittance taken out; the mim model has no
+* bottom plate (add about 10% of the coupling mim)
 ac lin 1 2.2e9 2.2e9
 let w = 2*pi*2.2e9
 let ytank = 1/(2.51 + j(w*2e-9))
@@ -53,6 +47,7 @@ let gneg_ms = -real(ydiff)*1000
 let c_side_pf = imag(ip/0.5)/w*1e12
 print gneg_ms c_side_pf
 
+* oscillating: couplers opened, figures over whole cycles from 20 ns
 alter cacp c=1e-18
 alter cacn c=1e-18
 tran 2p 30n 0 2p

@@ -1,21 +1,13 @@
-cv: var_net capacitance per side vs Vctrl at 2.4 GHz (small-signal), with its slope, span and Q
-* Plain ngspice deck; signoff supplies models, corner, .temp and {vdd}.
-* The tank nodes sit at a 0.6 V common mode and are driven differentially (ac 1 and ac 1 at 180 deg), as
-* in the oscillator, so the taps carry no fundamental current. C per side = Im(Y_outp)/w; Q = Im/Re.
-* Vctrl 0.2..1.5 V in 25 mV steps (53 points); dC/dVctrl by differences of neighbouring points.
-* Prints: dcdv_min_ff_v (least dC/dVctrl over 0.2..1.5 V, fF/V), dcdv_ratio (max/min of dC/dVctrl over
-* the 28 intervals inside 0.5..1.2 V; 1e9 if the least is not positive), c_min_ff (C at 0.3 V, fF),
-* c_span_ff (C(1.4 V) - C(0.3 V), fF), q_min (least Q over 0.2..1.5 V).
-* Small-signal: the tank swing (0.3..0.55 V per side) is not in it; see the datasheet for the
-* describing-function figures. (The describing-function runs were made with a
-* 0.2 mA ladder of five times the resistance; the taps are the same.)
+cv: var_net capacitance per side against vctrl at 2.4 GHz, small-signal, with its slope, span and q
+
 xdut outp outn vctrl ltop vdd 0 var_net
 vdd vdd 0 {vdd}
-* the tail mirror's ladder leg (another block): an ideal 1.0 mA from vdd into ltop
+* the tail mirror's ladder leg: 1.0 mA into ltop
 ilad vdd ltop 1.0m
 vc vctrl 0 dc 0.2
-* tank nodes held at a 0.6 V common mode; differential drive, so each tap sees no fundamental
-* current, as in the oscillator
+* tank nodes at a 0.6 V common mode, driven differentially as in the
+* oscillator, so the taps carry no fundamental current; the tank swing is
+* not in it
 vp outp 0 dc 0.6 ac 1
 vn outn 0 dc 0.6 ac 1 180
 .control
@@ -38,10 +30,10 @@ while k < npt
   let qf[k] = $qval
   let k = k + 1
 end
-* dC/dVctrl by forward differences between 25 mV points, in fF/V
+* slope by forward differences, fF/V
 let dcdv = (cf[1,npt-1] - cf[0,npt-2])/0.025
 let dmin = vecmin(dcdv)
-* intervals inside 0.5..1.2 V: points 12..40
+* intervals inside 0.5..1.2 V
 let dwin = dcdv[12,39]
 let wmin = vecmin(dwin)
 let wmax = vecmax(dwin)

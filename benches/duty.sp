@@ -1,25 +1,28 @@
 duty: buffer duty cycle into its load at 2.4 GHz
-* alyon-tank bench. The bench finds 2.4 GHz at its corner itself: it takes
-* the frequency of each band at Vctrl 0.3 and 1.4 V, picks the band whose
-* range holds 2.4 GHz nearest its middle, and searches Vctrl by secants
-* from that band's two ends until the tank runs within 1 MHz of 2.4 GHz
-* (each search run: 40 ns, frequency over 20 cycles after 25 ns, which
-* fit in the run down to 1.35 GHz). Then
-* one long run writes duty.dat (time, outp, outn, clk_p, clk_n) and
-* meas.duty (the post script) checks the frequency (2.4 GHz +- 5 MHz) and
-* takes the duty cycle of each output at vdd/2 over whole periods.
 .include ../spice/alyon_vco.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 iiref iref 0 50u
-ven en 0 {vdd}
-vb0 b0 0 0
-vb1 b1 0 0
-vvc vctrl 0 0.8
+
+* pins from kit inverters; each source sets its pin's level
+ven vdd en_n {vdd}
+vb0 vdd b0_n 0
+vb1 vdd b1_n 0
+xden en_n vss vss vdd vdd en sky130_fd_sc_hd__inv_1
+xdb0 b0_n vss vss vdd vdd b0 sky130_fd_sc_hd__inv_1
+xdb1 b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
+
+* last section of the loop filter: r3 c3 alone put a pole near 16 MHz,
+* several times the 1-2 MHz bandwidth of a loop on a 100 MHz reference;
+* c3 about the pin's own 25 pF, so the pin moves that pole by half
+vvc vf 0 0.8
+r3 vf vctrl 500
+c3 vctrl vss 20p
+
 xdut vdd vss vctrl iref en b0 b1 clk_p clk_n alyon_vco
 
-* load per output: 2 x sky130_fd_sc_hd__clkinv_4 and 20 fF of wire
+* load per output: 2 x clkinv_4 and 20 fF of wire
 xlp1 clk_p vss vss vdd vdd lp1 sky130_fd_sc_hd__clkinv_4
 xlp2 clk_p vss vss vdd vdd lp2 sky130_fd_sc_hd__clkinv_4
 xln1 clk_n vss vss vdd vdd ln1 sky130_fd_sc_hd__clkinv_4
@@ -31,6 +34,7 @@ clp2 lp2 vss 5f
 cln1 ln1 vss 5f
 cln2 ln2 vss 5f
 
+* kick: about 0.5 V on the tank at t = 0
 ikick xdut.outn xdut.outp pulse(0 5m 0 20p 20p 160p 1)
 
 .control
@@ -41,26 +45,27 @@ option numdgt=10
 save vdd xdut.outp xdut.outn clk_p clk_n
 op
 let vdd_v = v(vdd)
-* the search keeps its state in shell variables, which outlive `destroy all`
+* search state in shell variables, which outlive destroy all
 set vdd_s = "$&vdd_v"
 set ftarget = 2.4e9
 set best = 1e9
 set bandbest = -1
+* the search takes the static curve with vctrl stiff, as tune does
+alter r3 r=1m
+* band ends: 40 ns runs, 20 cycles after 25 ns
 foreach band 0 1 2 3
-  let b0v = 0
-  let b1v = 0
+  alter vb0 dc=0
+  alter vb1 dc=0
   if $band = 1
-    let b0v = $vdd_s
+    alter vb0 dc=$vdd_s
   end
   if $band = 2
-    let b1v = $vdd_s
+    alter vb1 dc=$vdd_s
   end
   if $band = 3
-    let b0v = $vdd_s
-    let b1v = $vdd_s
+    alter vb0 dc=$vdd_s
+    alter vb1 dc=$vdd_s
   end
-  alter vb0 dc=$&b0v
-  alter vb1 dc=$&b1v
   alter vvc dc=0.3
   tran 5p 40n 0 5p
   let vd = v(xdut.outp) - v(xdut.outn)
@@ -75,7 +80,7 @@ foreach band 0 1 2 3
   meas tran ta when vd=0 rise=1 td=25n
   meas tran tb when vd=0 rise=21 td=25n
   let flo = 20/(tb - ta)
-  * distance of 2.4 GHz from the band's middle, in units of its range
+  * distance from the band's middle, in units of its range
   let dist = abs($ftarget - ($fhi + flo)/2)/($fhi - flo)
   if dist < $best
     set best = "$&dist"
@@ -86,22 +91,19 @@ foreach band 0 1 2 3
   destroy all
 end
 echo "duty search: band $bandbest, 2.4 GHz lies $best of its range from the middle"
-let b0v = 0
-let b1v = 0
+alter vb0 dc=0
+alter vb1 dc=0
 if $bandbest = 1
-  let b0v = $vdd_s
+  alter vb0 dc=$vdd_s
 end
 if $bandbest = 2
-  let b1v = $vdd_s
+  alter vb1 dc=$vdd_s
 end
 if $bandbest = 3
-  let b0v = $vdd_s
-  let b1v = $vdd_s
+  alter vb0 dc=$vdd_s
+  alter vb1 dc=$vdd_s
 end
-alter vb0 dc=$&b0v
-alter vb1 dc=$&b1v
-* secant search on Vctrl from the band's two ends (0.3 V: fa, 1.4 V: fb),
-* kept inside 0.3..1.4 V, until the tank runs within 1 MHz of 2.4 GHz
+* secants on vctrl from the band's ends, inside 0.3..1.4 V, to 1 MHz
 set va = 0.3
 set vb = 1.4
 set vmid = 0.85
@@ -136,11 +138,12 @@ while $it < 8
   let itn = $it + 1
   set it = "$&itn"
 end
-echo "duty search: Vctrl $vmid V gives $fmid Hz"
-* the measured run: 2 ps steps, so each clock edge (about 30 ps) is finely
-* sampled (meas.duty asks for a step of T/40 or less at each crossing)
+echo "duty search: vctrl $vmid V gives $fmid Hz"
+* measured run through r3: the kick at start-up settles with about 27 ns;
+* 5 ps steps read the duty within 0.02 % of 2 ps steps (tt)
+alter r3 r=500
 alter vvc dc=$vmid
-tran 2p 80n 0 2p
+tran 5p 200n 0 5p
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 wrdata duty.dat outp outn clk_p clk_n

@@ -1,25 +1,26 @@
-idd: supply current at 1.8 V, 27 C, typical, every band
-* alyon-tank bench. For each band, one transient at Vctrl 0.8 V from the
-* operating point, oscillating (a failed operating point can leave the
-* logic metastable, so the current is taken from a transient); each writes
-* idd_b<band>.dat (time, outp, outn, i(vdd)) and meas.idd (the post
-* script) averages the supply current over whole cycles once settled and
-* prints the worst band. The current includes the 50 uA reference branch
-* and both clock channels into their loads.
+idd: supply current at 1.8 V, 27 C, typical, every band, and with en = 0
 .include ../spice/alyon_vco.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 iiref iref 0 50u
-ven en 0 {vdd}
-vb0 b0 0 0
-vb1 b1 0 0
+
+* pins from kit inverters, each source setting its pin's level; drivers
+* and loads on their own supply, since their current is not the ip's
+vddl vddl 0 {vdd}
+ven vddl en_n {vdd}
+vb0 vddl b0_n 0
+vb1 vddl b1_n 0
+xden en_n vss vss vddl vddl en sky130_fd_sc_hd__inv_1
+xdb0 b0_n vss vss vddl vddl b0 sky130_fd_sc_hd__inv_1
+xdb1 b1_n vss vss vddl vddl b1 sky130_fd_sc_hd__inv_1
+
+* vctrl stiff: the pin draws no dc current
 vvc vctrl 0 0.8
+
 xdut vdd vss vctrl iref en b0 b1 clk_p clk_n alyon_vco
 
-* the load inverters run from their own supply, so their current is not
-* the IP's
-vddl vddl 0 {vdd}
+* load per output: 2 x clkinv_4 and 20 fF of wire
 xlp1 clk_p vss vss vddl vddl lp1 sky130_fd_sc_hd__clkinv_4
 xlp2 clk_p vss vss vddl vddl lp2 sky130_fd_sc_hd__clkinv_4
 xln1 clk_n vss vss vddl vddl ln1 sky130_fd_sc_hd__clkinv_4
@@ -31,6 +32,7 @@ clp2 lp2 vss 5f
 cln1 ln1 vss 5f
 cln2 ln2 vss 5f
 
+* kick: about 0.5 V on the tank at t = 0
 ikick xdut.outn xdut.outp pulse(0 5m 0 20p 20p 160p 1)
 
 .control
@@ -41,23 +43,44 @@ option numdgt=10
 save vdd xdut.outp xdut.outn vdd#branch
 op
 let vdd_v = v(vdd)
-* a shell variable: it outlives `destroy all`
 set vdd_s = "$&vdd_v"
+
+* standby, band 00: from a transient, since a failed operating point can
+* leave logic metastable; reference and ladder leg stay on
+alter ven dc=0
+alter @ikick[pulse] = [ 0 0 0 20p 20p 160p 1 ]
+tran 0.1n 100n
+linearize vdd#branch
+let ioff = -vdd#branch
+let ia = mean(ioff[400,699])
+let ib = mean(ioff[700,1000])
+let spread = abs(ia - ib)/ib
+if spread > 1e-3
+  echo "idd: standby current not settled: 40-70 ns and 70-100 ns differ by $&spread"
+  * voids the run
+  let idd_off_ma = standby_not_settled
+else
+  let idd_off_ma = ib*1000
+  echo "idd_off_ma = $&idd_off_ma"
+end
+destroy all
+alter ven dc=$vdd_s
+alter @ikick[pulse] = [ 0 5m 0 20p 20p 160p 1 ]
+
+* oscillating, vctrl 0.8 V
 foreach band 0 1 2 3
-  let b0v = 0
-  let b1v = 0
+  alter vb0 dc=0
+  alter vb1 dc=0
   if $band = 1
-    let b0v = $vdd_s
+    alter vb0 dc=$vdd_s
   end
   if $band = 2
-    let b1v = $vdd_s
+    alter vb1 dc=$vdd_s
   end
   if $band = 3
-    let b0v = $vdd_s
-    let b1v = $vdd_s
+    alter vb0 dc=$vdd_s
+    alter vb1 dc=$vdd_s
   end
-  alter vb0 dc=$&b0v
-  alter vb1 dc=$&b1v
   tran 5p 80n 0 5p
   let outp = v(xdut.outp)
   let outn = v(xdut.outn)

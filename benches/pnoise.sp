@@ -1,24 +1,29 @@
-pnoise: phase noise at 1 MHz from 2.4 GHz, a Leeson estimate from .noise
-* alyon-tank bench; its figures are an estimate, not a phase-noise
-* simulation. At band 01, Vctrl 0.8 V (near 2.4 GHz at tt; the frequency
-* is printed): three transients at Vctrl 0.775, 0.8 and 0.825 V give the
-* frequency, the amplitude and Kvco; .noise at 1 MHz, at the operating
-* point, gives the noise voltage of each varactor gate against its tap and
-* of each tap. meas.pnoise (the post script) prints each term and their
-* sum (see its text for the assumptions).
+pnoise: phase noise at 1 MHz from 2.4 GHz, a leeson estimate from .noise, band 01 at vctrl 0.8 V
 .include ../spice/alyon_vco.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 iiref iref 0 50u
-ven en 0 {vdd}
-vb0 b0 0 0
-vb1 b1 0 0
-* ac 1: .noise needs an input source with an AC value (the figure does not use it)
+
+* pins from kit inverters; each source sets its pin's level
+ven vdd en_n {vdd}
+vb0 vdd b0_n 0
+vb1 vdd b1_n 0
+xden en_n vss vss vdd vdd en sky130_fd_sc_hd__inv_1
+xdb0 b0_n vss vss vdd vdd b0 sky130_fd_sc_hd__inv_1
+xdb1 b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
+
+* vctrl stiff: the loop filter's own noise is the pll's; ac 1 only because
+* .noise needs an input source
 vvc vctrl 0 dc 0.8 ac 1
+
 xdut vdd vss vctrl iref en b0 b1 clk_p clk_n alyon_vco
+
+* clock loads: inputs of 2 x clkinv_4 and 20 fF of wire
 cload_p clk_p vss 40f
 cload_n clk_n vss 40f
+
+* kick: about 0.5 V on the tank at t = 0
 ikick xdut.outn xdut.outp pulse(0 5m 0 20p 20p 160p 1)
 
 .control
@@ -31,6 +36,7 @@ let vdd_v = v(vdd)
 set vdd_s = "$&vdd_v"
 alter vb0 dc=$vdd_s
 save vdd xdut.outp xdut.outn
+* frequency, amplitude and kvco
 foreach vc 0.775 0.8 0.825
   alter vvc dc=$vc
   tran 5p 80n 0 5p

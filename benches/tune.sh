@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# tune as a command bench: benches/tune.sp run as one ngspice process a
+# band in parallel, then meas.tune over the four bands' records
+set -uo pipefail
+deck=benches/tune.sp
+tau_ns=${1:?usage: benches/tune.sh TAU_NS}
+dir=$SIGNOFF_DIR
+grep -qx 'foreach band 0 1 2 3' "$deck" || { echo "tune.sh: no band loop in $deck" >&2; exit 1; }
+pids=()
+for b in 0 1 2 3; do
+  mkdir -p "$dir/band$b"
+  {
+    sed -n 1p "$deck"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    sed 1d "$deck" | sed -e "s/^foreach band 0 1 2 3\$/foreach band $b/" \
+      -e "s|^\.include \.\./spice/|.include $PWD/spice/|"
+  } > "$dir/band$b/run.sp"
+  cp benches/spiceinit "$dir/band$b/.spiceinit"
+  (cd "$dir/band$b" && exec ngspice -b run.sp > run.log 2>&1) &
+  pids+=($!)
+done
+status=0
+for b in 0 1 2 3; do
+  wait "${pids[$b]}" || { echo "tune.sh: ngspice failed on band $b (see band$b/run.log)" >&2; status=1; }
+  if grep -qiE '^(error|.*simulation interrupted)' "$dir/band$b/run.log"; then
+    grep -iE '^error' "$dir/band$b/run.log" | head -n 5 >&2
+    status=1
+  fi
+done
+[ $status -eq 0 ] || exit $status
+for b in 0 1 2 3; do
+  grep -E '^bank_vmax_v *=' "$dir/band$b/run.log" | sed 's/ *from=.*//'
+  mv "$dir/band$b"/tune_b*.dat "$dir/"
+done
+exec python3 -m meas.tune "$dir" --tau-ns "$tau_ns"
