@@ -30,20 +30,20 @@ proc place {cell x y} {
 # 5 um fingers, dummy at each end; strip and gate metal drawn below
 # contacts on 60% of the finger: shorter li strips, less strip-to-strip coupling
 # mim top plate contacted on a west strip: magic counts m4 over m3 as wiring
-dev vco_core_mn sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.15 nf 50 diffcov 60 viasrc 0 viadrn 0 viagate 0 viagl 100 viagr 100}
-dev vco_core_mp sky130_fd_pr__pfet_01v8 {w 5 l 0.15 nf 74 diffcov 60 viasrc 0 viadrn 0 viagate 0 viagl 100 viagr 100}
-dev vco_core_cc sky130_fd_pr__cap_mim_m3_1 {w 21 l 21 ccov +30}
+dev vco_core_mn sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.15 nf 46 diffcov 60 viasrc 0 viadrn 0 viagate 0 viagl 100 viagr 100}
+dev vco_core_mp sky130_fd_pr__pfet_01v8 {w 5 l 0.15 nf 66 diffcov 60 viasrc 0 viadrn 0 viagate 0 viagl 100 viagr 100}
+dev vco_core_cc sky130_fd_pr__cap_mim_m3_1 {w 19 l 19 ccov +30}
 dev vco_core_ra sky130_fd_pr__res_high_po_0p69 {l 11.62 viagl 100 viagr 100}
 dev vco_core_rb sky130_fd_pr__res_high_po_0p69 {l 7.38 viagl 100 viagr 100}
 
 # nmos and pmos rows end to end on one axis: the drain buses run straight through both
 load vco_core
-set xn -13.335
-set xp 19.095
+set xn -12.375
+set xp 17.175
 place vco_core_mn $xn 0
 place vco_core_mp $xp 0
 foreach s {-1 1} {
-    place vco_core_cc 10.53 [expr {$s*16.9}]
+    place vco_core_cc 9.53 [expr {$s*15.9}]
     place vco_core_ra -3.0 [expr {$s*13.32}]
     place vco_core_rb -5.4 [expr {$s*11.2}]
 }
@@ -95,27 +95,32 @@ proc row {nf xc pl rail} {
         via via1 $x 0 0.26 0.76
     }
 }
-row 50 $xn 2.69 0
-row 74 $xp 2.735 3.1
+# nmos, 11 units a device, ends abba on ab: centroids 0.09 um apart
+row 46 $xn 2.69 0
+row 66 $xp 2.735 3.1
 
+# metal current under 2 mA/um: 70% of the kit lef's 2.8 mA/um (m1, m2) at 90 C
 # source buses: vss out to the west, tail in from the east; m3 doubles them where they carry
-# more than 1.6 mA (4.4 mA at ff_hot at the ends)
-r metal2 -27.9 -0.45 -0.605 0.45
-r metal2 0.605 -0.45 38.6 0.45
-r metal3 -27.9 -0.45 -9.0 0.45
-r metal3 14.0 -0.45 38.6 0.45
-foreach {x0 nf} [list [expr {$xn - 12.0}] 50 [expr {$xp - 17.76}] 74] {
+# more than 1.6 mA (4.8 mA at ff_hot at the ends)
+r metal2 -25.98 -0.45 -0.605 0.45
+r metal2 0.605 -0.45 34.76 0.45
+r metal3 -25.98 -0.45 -8.0 0.45
+r metal3 11.1 -0.45 34.76 0.45
+foreach {x0 nf} [list [expr {$xn - 11.04}] 46 [expr {$xp - 15.84}] 66] {
     for {set j 1} {$j < $nf} {incr j 2} {
         set x [expr {$x0 + $j * 0.48}]
-        if {$x < -9.3 || $x > 14.3} {via via2 $x 0 0.3 0.76}
+        if {$x < -8.3 || $x > 11.2} {via via2 $x 0 0.3 0.76}
     }
 }
+# pins onto both layers
+foreach x {-25.48 34.26} {via via2 $x 0 0.6 0.76}
 foreach s {-1 1} {
-    # drain buses, outn above and outp below; 1.1 um where they carry more than 1.7 mA
-    r metal2 -24.9 [expr {$s*1.44}] 36.1 [expr {$s*2.32}]
-    r metal2 -7.5 [expr {$s*1.44}] 10.5 [expr {$s*2.54}]
+    # drain buses, outn above and outp below; 1.25 um where they carry more than 1.7 mA
+    # (2.4 mA at ff_hot between the rows)
+    r metal2 -22.98 [expr {$s*1.44}] 32.26 [expr {$s*2.32}]
+    r metal2 -8.1 [expr {$s*1.44}] 10.9 [expr {$s*2.69}]
     # pmos gate rail, over its ring, on to the divider
-    r metal2 1.75 [expr {$s*3.1}] 35.95 [expr {$s*3.5}]
+    r metal2 1.75 [expr {$s*3.1}] 32.11 [expr {$s*3.5}]
     r metal2 1.75 [expr {$s*3.1}] 2.5 [expr {$s*4.35}]
     r metal2 -5.65 [expr {$s*3.75}] 3.5 [expr {$s*4.35}]
     # mim bottom plate down onto the drain bus
@@ -142,17 +147,17 @@ foreach s {-1 1} {
     set yv [expr {$s*15.8875}]
     r metal1 -5.105 [expr {$yv - 0.9}] -4.375 [expr {$yv + 0.9}]
     via via1 -5.4 $yv 0.4 0.6
-    r metal2 -27.9 [expr {$yv - 0.35}] -5.15 [expr {$yv + 0.35}]
+    r metal2 -25.98 [expr {$yv - 0.35}] -5.15 [expr {$yv + 0.35}]
     # ra ring to rb ring
     r metal1 -4.605 [expr {$s*11.0}] -3.795 [expr {$s*11.6}]
 }
-r metal2 -27.9 -16.25 -27.4 16.25
+r metal2 -25.98 -16.25 -25.48 16.25
 
-pin outp 1 metal2 34.0 -2.32 36.1 -1.44
-pin outn 2 metal2 34.0 1.44 36.1 2.32
-pin tail 3 metal2 37.6 -0.45 38.6 0.45
-pin vdd 4 metal3 -27.9 25.6 -26.9 26.6
-pin vss 5 metal2 -27.9 -0.45 -26.9 0.45
+pin outp 1 metal2 30.16 -2.32 32.26 -1.44
+pin outn 2 metal2 30.16 1.44 32.26 2.32
+pin tail 3 metal2 33.76 -0.45 34.76 0.45
+pin vdd 4 metal3 -25.98 24.6 -24.98 25.6
+pin vss 5 metal2 -25.98 -0.45 -24.98 0.45
 
 save vco_core
 gds write vco_core

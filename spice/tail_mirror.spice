@@ -14,7 +14,7 @@ xmn1 nx nx vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=2 nf=40
 xmn2 r nx vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=2 nf=40
 + ad=46.4 as=48.72 pd=331.6 ps=348.18
 
-* reference, 4 units at 200 uA: pb relaxes in about 7 ns
+* reference, 4 units at 200 uA: pb relaxes in about 8 ns
 xmr dr pb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.75 nf=24
 + ad=13.92 as=15.08 pd=102.96 ps=111.54
 * r_a 3 kohm: m_ref vsd near the tail's
@@ -22,17 +22,21 @@ xra dr pb vss sky130_fd_pr__res_high_po_0p69 l=5.25
 * r_b 1 kohm: ladder leg gate 0.2 V below pb
 xrb1 pb r vss sky130_fd_pr__res_high_po_1p41 l=3.13
 
-* tail leg, 84 units, 4.2 mA: two halves, the kit bins w <= 1010 um
-xmt1 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=1008 l=0.75 nf=252
-+ ad=146.16 as=147.9 pd=1081.1 ps=1093.5
-xmt2 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=1008 l=0.75 nf=252
-+ ad=146.16 as=147.9 pd=1081.1 ps=1093.5
-* enable switch in the drain, 20 mV at 4 mA
+* tail leg, 92 units, 4.5 mA: four quarters, the kit bins w <= 1010 um
+xmt1 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
++ ad=80.04 as=81.0 pd=592.0 ps=598.8
+xmt2 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
++ ad=80.04 as=81.0 pd=592.0 ps=598.8
+xmt3 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
++ ad=80.04 as=81.0 pd=592.0 ps=598.8
+xmt4 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
++ ad=80.04 as=81.0 pd=592.0 ps=598.8
+* enable switch in the drain, 22 mV at 4.5 mA
 xms tail enb dt vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5 as=44.95 pd=317.4 ps=327.98
-* dummy on pb, 20 units driven by e3: cancels the tail's enable kick
-xmd e3 pb e3 vdd sky130_fd_pr__pfet_01v8 w=480 l=0.75 nf=120
-+ ad=69.6 as=71.3 pd=514.8 ps=527.0
+* dummy on pb, 22 units driven by e3: cancels the tail's enable kick
+xmd e3 pb e3 vdd sky130_fd_pr__pfet_01v8 w=528 l=0.75 nf=132
++ ad=76.56 as=78.4 pd=566.3 ps=579.7
 
 * enable buffer: en -> e1 -> e2 -> enb (switch), e1 -> e3 (dummy)
 xi1p e1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
