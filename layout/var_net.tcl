@@ -41,10 +41,12 @@ proc place {cell x y {o 0}} {
 foreach {k n} {0 20 1 8 2 10 3 18} {
     dev var_net_m$k sky130_fd_pr__nfet_01v8_lvt [list w 5 l 0.5 nf $n viasrc 80 viadrn 80]
 }
-# coupling mim: top plate contacted on the side facing the devices, 30% of it, since
-# magic counts metal4 over the plate as tank to gate capacitance
+# coupling mim: top plate contacted on a 4 um strip facing the devices, since magic
+# counts metal4 over the plate as tank to gate capacitance; the strips make the tank's
+# spine, and a narrower one adds series resistance that the c-only extraction misses
+set tw 4.0
 foreach {k w} {0 23.37 1 12.91 2 15.04 3 21.30} {
-    dev var_net_c$k sky130_fd_pr__cap_mim_m3_1 [list w $w l $w ccov +30]
+    dev var_net_c$k sky130_fd_pr__cap_mim_m3_1 [list w $w l $w ccov +[expr {100.0 * $tw / ($w - 0.4)}]]
 }
 dev var_net_cb sky130_fd_pr__cap_mim_m3_1 {w 22.21 l 22.21 ny 4}
 dev var_net_r0 sky130_fd_pr__res_high_po_1p41 {l 3.61}
@@ -115,25 +117,22 @@ r metal3 2.0 -12.0 3.0 [expr {50.625 + 2.5 * $rp + 0.3}]
 for {set i 0} {$i < 6} {incr i} {via via2 2.5 [expr {50.625 + ($i - 2.5) * $rp}] 0.32 0.32}
 r metal2 -0.3 -11.13 0.3 0
 
-# tank columns: mims stacked with bottom plates joined on metal3, gates by metal4 jumpers
+# tank columns: top plates on a metal4 spine, bottom plates apart, each on its gate
 set xm 31.5
 foreach s {-1 1} {
     set o [expr {$s > 0 ? 0 : "h"}]
     set yb -6.655
-    set prev 0
     foreach {k w xr yj} [list 1 12.91 $xr1 0 2 15.04 $xr2 16.0 3 21.30 $xr3 38.0 3 21.30 $xr3 57.0 \
             0 23.37 $xr0 86.0 0 23.37 $xr0 105.0 0 23.37 $xr0 130.0] {
         set h [expr {$w + 0.4}]
         set wm [expr {$w + 1.86}]
-        if {$prev > 0} {
-            r metal3 [expr {$s * $xm}] [expr {$yb - 0.8}] [expr {$s * ($xm + min($prev, $wm))}] $yb
-        }
         place var_net_c$k [expr {$s * ($xm + $wm / 2.0)}] [expr {$yb + $h / 2.0}] $o
-        r metal4 [expr {$s * $xr}] [expr {$yj - 0.5}] [expr {$s * ($xm + 2.0)}] [expr {$yj + 0.5}]
-        stack [expr {$s * $xr}] $yj 1 4
-        set prev $wm
-        set yb [expr {$yb + $h + 0.8}]
+        r metal3 [expr {$s * $xr}] [expr {$yj - 1.0}] [expr {$s * ($xm + 0.1)}] [expr {$yj + 1.0}]
+        stack [expr {$s * $xr}] $yj 1 3
+        set yb [expr {$yb + $h + 1.2}]
     }
+    set yt [expr {$yb - 1.595}]
+    r metal4 [expr {$s * ($xm + 0.395)}] -6.26 [expr {$s * ($xm + 0.405 + $tw)}] $yt
 }
 
 # gate resistors beside the wells: gate head to the riser on metal1, far head to vctrl
@@ -206,8 +205,9 @@ stack -27.0 -21.17 1 3
 r metal1 -25.2 -23.02 -24.54 -21.17
 via mcon -24.87 -22.82 0.17 0.17
 
-pin outp 1 metal3 -33.0 140.0 -32.0 141.0
-pin outn 2 metal3 32.0 140.0 33.0 141.0
+# tank pins near the middle of the spine's current: feed the tank there
+pin outp 1 metal4 [expr {-$xm - 0.405 - $tw}] 79.5 [expr {-$xm - 0.395}] 80.5
+pin outn 2 metal4 [expr {$xm + 0.395}] 79.5 [expr {$xm + 0.405 + $tw}] 80.5
 pin vctrl 3 metal2 -1.0 150.5 1.0 151.1
 pin ltop 4 metal3 51.0 -40.0 52.0 -39.0
 pin vdd 5 metal4 3.5 152.0 4.5 153.0

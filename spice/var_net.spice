@@ -3,7 +3,7 @@
 * unit: two fingers of nfet_01v8_lvt w 5 l 0.5, source, drain and well on the tap
 * one instance a finger, as drawn: the kit puts 50 ohm of body per instance
 * junction areas as drawn, rows of 20, 8, 10 and 18 fingers
-* coupling mim top plate on the gate, bottom plate on the tank node
+* coupling mim top plate on the tank node, bottom plate on the gate
 * gate resistors: r_g (c_c + cox) about 8.3 ns at tt
 
 * ladder, 1.0 mA from the mirror into ltop: taps 0.44, 0.54, 0.76 V at tt
@@ -42,39 +42,39 @@ xcb3d ltop vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * accumulation slopes at vctrl 0.2 V, ss_cold (cv bench)
 * coupling 3.28 pF, 0.78 of cox: slope spread over 0.3 to 0.9 V
 xm0p vss g0p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=0.76 as=0.76 pd=5.55 ps=5.55 m=200
-xcc0pa g0p outp sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
-xcc0pb g0p outp sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
-xcc0pc g0p outp sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
+xcc0pa outp g0p sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
+xcc0pb outp g0p sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
+xcc0pc outp g0p sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
 xrg0p g0p vctrl vss sky130_fd_pr__res_high_po_1p41 l=3.61
 xm0n vss g0n vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=0.76 as=0.76 pd=5.55 ps=5.55 m=200
-xcc0na g0n outn sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
-xcc0nb g0n outn sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
-xcc0nc g0n outn sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
+xcc0na outn g0n sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
+xcc0nb outn g0n sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
+xcc0nc outn g0n sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
 xrg0n g0n vctrl vss sky130_fd_pr__res_high_po_1p41 l=3.61
 
 * segment 1 on tap1, 4 units, tight coupling: fills 0.8 to 1.0 V
 xm1p tap1 g1p tap1 tap1 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=0.82 as=0.82 pd=5.95 ps=5.95 m=8
-xcc1p g1p outp sky130_fd_pr__cap_mim_m3_1 w=12.91 l=12.91
+xcc1p outp g1p sky130_fd_pr__cap_mim_m3_1 w=12.91 l=12.91
 xrg1p g1p vctrl vss sky130_fd_pr__res_high_po_0p69 l=34.0
 xm1n tap1 g1n tap1 tap1 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=0.82 as=0.82 pd=5.95 ps=5.95 m=8
-xcc1n g1n outn sky130_fd_pr__cap_mim_m3_1 w=12.91 l=12.91
+xcc1n outn g1n sky130_fd_pr__cap_mim_m3_1 w=12.91 l=12.91
 xrg1n g1n vctrl vss sky130_fd_pr__res_high_po_0p69 l=34.0
 
 * segment 2 on tap2, 5 units
 xm2p tap2 g2p tap2 tap2 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=0.80 as=0.80 pd=5.82 ps=5.82 m=10
-xcc2p g2p outp sky130_fd_pr__cap_mim_m3_1 w=15.04 l=15.04
+xcc2p outp g2p sky130_fd_pr__cap_mim_m3_1 w=15.04 l=15.04
 xrg2p g2p vctrl vss sky130_fd_pr__res_high_po_0p69 l=25.5
 xm2n tap2 g2n tap2 tap2 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=0.80 as=0.80 pd=5.82 ps=5.82 m=10
-xcc2n g2n outn sky130_fd_pr__cap_mim_m3_1 w=15.04 l=15.04
+xcc2n outn g2n sky130_fd_pr__cap_mim_m3_1 w=15.04 l=15.04
 xrg2n g2n vctrl vss sky130_fd_pr__res_high_po_0p69 l=25.5
 
 * segment 3 on ltop, 54 units: kvco at the top of the window at ff
 xm3p ltop g3p ltop ltop sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=0.77 as=0.77 pd=5.58 ps=5.58 m=108
-xcc3pa g3p outp sky130_fd_pr__cap_mim_m3_1 w=21.30 l=21.30
-xcc3pb g3p outp sky130_fd_pr__cap_mim_m3_1 w=21.30 l=21.30
+xcc3pa outp g3p sky130_fd_pr__cap_mim_m3_1 w=21.30 l=21.30
+xcc3pb outp g3p sky130_fd_pr__cap_mim_m3_1 w=21.30 l=21.30
 xrg3p g3p vctrl vss sky130_fd_pr__res_high_po_1p41 l=7.62
 xm3n ltop g3n ltop ltop sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=0.77 as=0.77 pd=5.58 ps=5.58 m=108
-xcc3na g3n outn sky130_fd_pr__cap_mim_m3_1 w=21.30 l=21.30
-xcc3nb g3n outn sky130_fd_pr__cap_mim_m3_1 w=21.30 l=21.30
+xcc3na outn g3n sky130_fd_pr__cap_mim_m3_1 w=21.30 l=21.30
+xcc3nb outn g3n sky130_fd_pr__cap_mim_m3_1 w=21.30 l=21.30
 xrg3n g3n vctrl vss sky130_fd_pr__res_high_po_1p41 l=7.62
 .ends var_net
