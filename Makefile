@@ -27,6 +27,7 @@ sim = $(SIGNOFF) sim $(CONFIG) $(1) --corner $(corner_name) $(at_args)
 post_logs = build/signoff/alyon.sim.$(1)/spec/$(1)
 
 .PHONY: tune startup pnoise-est test signoff lock unit help layout
+.SECONDARY:
 
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
