@@ -13,9 +13,9 @@ xden en_n vss vss vdd vdd en sky130_fd_sc_hd__inv_1
 xdb0 b0_n vss vss vdd vdd b0 sky130_fd_sc_hd__inv_1
 xdb1 b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
 
-* last section of the loop filter: r3 c3 alone put a pole near 16 MHz,
+* loop filter's last section: r3 c3 alone put a pole near 16 MHz,
 * several times the 1-2 MHz bandwidth of a loop on a 100 MHz reference;
-* c3 about the pin's own 25 pF, so the pin moves that pole by half
+* the pin's own capacitance (bench cin) adds to c3
 vvc vf 0 0.8
 r3 vf vctrl 500
 c3 vctrl vss 20p
