@@ -14,15 +14,16 @@ xmn1 nx nx vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=2 nf=40
 xmn2 r nx vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=2 nf=40
 + ad=46.4 as=48.72 pd=331.6 ps=348.18
 
-* reference, 4 units at 200 uA: pb relaxes in about 8 ns
-xmr dr pb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.75 nf=24
-+ ad=13.92 as=15.08 pd=102.96 ps=111.54
-* r_a 3 kohm: m_ref vsd near the tail's
-xra dr pb vss sky130_fd_pr__res_high_po_0p69 l=5.25
+* reference, 8 units at 200 uA: pb relaxes in about 8 ns
+xmr dr pb vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.75 nf=48
++ ad=27.84 as=29.0 pd=205.92 ps=214.5
+* r_a 1.5 kohm: m_ref vsd near the tail's
+xra dr pb vss sky130_fd_pr__res_high_po_0p69 l=2.63
 * r_b 1 kohm: ladder leg gate 0.2 V below pb
 xrb1 pb r vss sky130_fd_pr__res_high_po_1p41 l=3.13
 
-* tail leg, 92 units, 4.5 mA: four quarters, the kit bins w <= 1010 um
+* tail leg, 184 units, 4.5 mA: eight parts, the kit bins w <= 1010 um
+* low vov: saturated at ss_cold and 1.685 V, so pushing stays low
 xmt1 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
 + ad=80.04 as=81.0 pd=592.0 ps=598.8
 xmt2 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
@@ -31,24 +32,34 @@ xmt3 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
 + ad=80.04 as=81.0 pd=592.0 ps=598.8
 xmt4 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
 + ad=80.04 as=81.0 pd=592.0 ps=598.8
-* enable switch in the drain, 22 mV at 4.5 mA
-xms tail enb dt vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60
-+ ad=43.5 as=44.95 pd=317.4 ps=327.98
-* dummy on pb, 22 units driven by e3: cancels the tail's enable kick
-xmd e3 pb e3 vdd sky130_fd_pr__pfet_01v8 w=528 l=0.75 nf=132
+xmt5 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
++ ad=80.04 as=81.0 pd=592.0 ps=598.8
+xmt6 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
++ ad=80.04 as=81.0 pd=592.0 ps=598.8
+xmt7 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
++ ad=80.04 as=81.0 pd=592.0 ps=598.8
+xmt8 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
++ ad=80.04 as=81.0 pd=592.0 ps=598.8
+* enable switch in the drain, 40 mV at 4.5 mA, ss_cold
+xms tail enb dt vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120
++ ad=87.0 as=88.45 pd=634.8 ps=645.38
+* dummy on pb, 44 units driven by e3: cancels the tail's enable kick
+xmd1 e3 pb e3 vdd sky130_fd_pr__pfet_01v8 w=528 l=0.75 nf=132
++ ad=76.56 as=78.4 pd=566.3 ps=579.7
+xmd2 e3 pb e3 vdd sky130_fd_pr__pfet_01v8 w=528 l=0.75 nf=132
 + ad=76.56 as=78.4 pd=566.3 ps=579.7
 
 * enable buffer: en -> e1 -> e2 -> enb (switch), e1 -> e3 (dummy)
-xi1p e1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi1n e1 en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi1p e1 en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi1n e1 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi2p e2 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi2n e2 e1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi3p enb e2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xi3n enb e2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xi4p e3 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xi4n e3 e1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xi4p e3 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xi4n e3 e1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* ladder leg, 20 units, 1.0 mA, always on: no precharge
+* ladder leg, 40 units, 1.0 mA, always on: no precharge
 * r_lad 200 ohm (5 x 1 kohm): same vsg per unit as m_ref
 xrla vdd sl vss sky130_fd_pr__res_high_po_1p41 l=3.13
 xrlb vdd sl vss sky130_fd_pr__res_high_po_1p41 l=3.13
@@ -56,8 +67,8 @@ xrlc vdd sl vss sky130_fd_pr__res_high_po_1p41 l=3.13
 xrld vdd sl vss sky130_fd_pr__res_high_po_1p41 l=3.13
 xrle vdd sl vss sky130_fd_pr__res_high_po_1p41 l=3.13
 * own n-well on sl: no body effect against m_ref
-xml ltop lg sl sl sky130_fd_pr__pfet_01v8 w=480 l=0.75 nf=120
-+ ad=69.6 as=70.76 pd=741.6 ps=750.18
+xml ltop lg sl sl sky130_fd_pr__pfet_01v8 w=960 l=0.75 nf=240
++ ad=139.2 as=140.36 pd=1483.2 ps=1488.1
 * gate filter 200 kohm, 9 pF: pole near 90 kHz
 xrf r lg vss sky130_fd_pr__res_high_po_0p35 l=199.5
 xcf1 lg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -137,3 +137,107 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   segment 0 covers 0.3 to 0.9 V alone); the network's Q falls to 35 at
   0.2 V, ff_cold (cv), under the architecture's 40; the vctrl pin holds
   about 25 pF, over the 15 pF target.
+
+## Coverage after extraction: the drawn varactor network's own capacitance
+- Seen: var_net drawn (commit 4f22961) added about 180 fF per side at
+  0.3 V to the tank (cv bench on the extraction against the schematic,
+  tt), most of it on the gate side of the coupling MIMs: the MIM's bottom
+  plate, then on the tank, carries its capacitance to the substrate and
+  the metal under it. The core drawn (commit 02e40cc) added 67 fF per
+  side (core bench on its extraction). Together they took the top edge
+  back under its target at ss_hot.
+- Attempt 4, coupling MIMs turned over (commit 70cf3a9): top plate on the
+  tank through a 4 um metal4 spine, bottom plate on each segment's gate,
+  so the bottom plate's substrate capacitance loads the gate divider, in
+  series with the MIM, instead of the tank. The cv row holds on the
+  extraction: least dC/dVctrl 15.2 fF/V at ss_cold (signoff run of
+  signoff/var_net.toml at that commit). The figures of the tune points
+  run between this attempt and the next were scratch runs and were not
+  kept.
+- Attempt 5, band bank trimmed (commit af656dc): switches 136 and 272 um
+  (were 170 and 340) and MIMs 17.99 and 25.50 um. A narrower switch has
+  less off-state junction capacitance on the tank, and the MIMs were
+  sized again so the on-state steps keep the overlap. Tune bench on the
+  extracted core and network (`signoff sim signoff/alyon.toml tune`,
+  scratch runs): f_high 2.6634 GHz at ss_hot (target 2.652), overlap
+  12.3 MHz there, Kvco ratio 1.23, least amplitude 0.563 V; f_low
+  2.1516 GHz at ff_cold (target 2.156), overlap 69.7 MHz, Kvco ratio
+  1.87, least amplitude 0.625 V, bank switch at most 1.905 V.
+- Cause: the extraction's fixed capacitance, mostly at the MIMs' bottom
+  plates, where the plan counted none.
+- Fix: attempts 4 and 5 together; 2% inside each edge on the extraction.
+- Left: a narrower switch has more on-resistance in the bands that switch
+  it in; the least amplitude stays above the 0.3 V row (figures above).
+
+## Extracted netlists: one transistor a finger
+- Seen: Magic's extraction gives each finger its own transistor, so the
+  tune bench ran hundreds of BSIM4 instances where the schematic has a
+  few with m, about 20 times slower on a tune point (scratch run, tt).
+- Fix: layout/merge_fingers.py folds fingers of one model, size and nets
+  into one instance with m, keeping every capacitor and the total
+  junction area; the configurations simulate the folded netlist.
+
+## Benches with the loop filter: vctrl settles slower than the 12 ns rule
+- Seen: with vctrl through the filter's last section (500 ohm, 20 pF),
+  the frequency windows spaced by 12 ns did not agree in startup, duty and
+  pushing; a 250 ns run (band 00 at 0.8 V, tt and ss_cold, scratch) showed
+  vctrl and the gates settling with about 27 ns.
+- Cause: r3 times c3 plus the pin's own capacitance (bench cin), with the
+  gate resistors behind it.
+- Fix: those three benches state 30 ns as their slowest time constant;
+  the tune sweep keeps vctrl stiff and stays at 12 ns.
+
+## Make deleted the drawn layout
+- Seen: after `make layout`, build/layout/*.gds was gone and the
+  configurations' DRC and LVS found no layout.
+- Cause: make treated the gds as an intermediate of the extraction rule
+  and removed it after the extraction.
+- Fix: `.SECONDARY:` in the Makefile keeps every intermediate.
+
+## tail_mirror: pushing 79 MHz/V at ss_cold
+- Seen: on the extracted core, pushing was 79.1 MHz/V at ss_cold against
+  the 60 limit (27.0 at tt, 41.4 at ss_hot; clean `signoff run`, scratch,
+  before this fix).
+- Cause: the tail of 92 units at 4.5 mA ran near the edge of saturation
+  at ss_cold and 1.685 V, so its current followed vdd; the 300 um enable
+  switch took another 22 mV of the headroom.
+- Attempts, band 00 at 0.8 V, ss_cold, `signoff sim ... pushing`
+  (scratch): switch 600 um, 58 MHz/V; the PMOS gate bias at 0.25 of the
+  common mode, 65; both, 47.6; tail length 0.5 um, 41; tail x1.5 with
+  the 600 um switch, 37.4; tail x2 with the 600 um switch, 28.7; an
+  ideal tail current, -13.8.
+- Fix: tail x2 (184 units, eight 552 um parts) with the reference x2
+  (8 units, r_a 1.5 kohm) so the tail's Vsg and the ratio stay, the
+  switch 600 um, the enable dummy x2 (44 units) and its buffer x2, and
+  the ladder leg x2 (40 units). The ladder leg copies the reference's
+  Vsg per unit; left at 20 units it fell to 0.77 mA at ss_hot (0.98
+  before; operating point of tail_mirror alone, scratch), the taps drew
+  together and the Kvco ratio at ss_hot rose from 1.23 to 1.65 (tune
+  bench, scratch). `signoff sim signoff/alyon.toml pushing` on the
+  extracted core: 42.3 MHz/V at ss_cold, 17.4 at ss_hot, 16.7 at tt
+  (scratch runs of 2026-12-24 on this change; 28.3, 6.8 and 10.0 with the
+  ladder leg left at 20 units). Core bench: tail Vsd 0.357 V at ss_cold,
+  conductance 15.23 mS at ss_hot and 14.93 at ff_hot.
+- Left: the tail's area doubles (schematic block, not drawn yet), and its
+  drain capacitance on the tail node grows.
+
+## tune: a settled point failed the settling rule
+- Seen: band 00 at 0.35 V, ff_cold, failed as not settled: windows at
+  2.778222, 2.778227 and 2.778211 GHz, the last step 5.8 ppm against
+  the rule's 5 ppm noise floor, so the data's decay ratio came out above
+  one (tune bench, extracted core, scratch run of 2026-12-24). Band 00
+  at 0.25 V, tt, failed the same way with steps of -4.4 and -5.1 ppm.
+- Cause: the solver, not the circuit. The same point run to 170 ns in
+  20-cycle windows (scratch) kept a +-3.7 ppm wobble with a 30 ns period,
+  the beat of the 359.94 ps period against 72 steps of 5 ps. Cubic
+  instead of linear crossing interpolation left it as it was; a 2.5 ps
+  step cut it to +-1 ppm, reltol 1e-4 to +-2 ppm at 1.8 times the run
+  time, reltol 3e-4 to +-0.7 ppm with a clean monotonic approach at
+  about 1.4 times; the gear method moved the frequency by 0.13%. The tt
+  point, whose period is 73.001 steps, run to 200 ns at reltol 3e-4
+  drifted by about 1.6 ppm per 12 ns with no bias node moving (tail,
+  ladder top, ladder gate and mirror gate means steady to 0.1 mV), most
+  likely the numerical oscillator pulling towards a whole number of steps
+  a period (not shown further).
+- Fix: the tune deck sets reltol 3e-4; the rule's tolerance and noise
+  floor stay.
