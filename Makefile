@@ -47,15 +47,16 @@ build/extracted/%.merged.spice: build/layout/%.gds spice/%.spice layout/merge_fi
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
-tune:
+# tune is a command bench: its measurement goes to command.log
+tune: layout
 	$(call sim,tune)
-	@cat $$(ls -td $(call post_logs,tune)/*/ | head -n 1)post.log
+	@cat $$(ls -td $(call post_logs,tune)/*/ | head -n 1)command.log
 
-startup:
+startup: layout
 	$(call sim,startup)
 	@cat $$(ls -td $(call post_logs,startup)/*/ | head -n 1)post.log
 
-pnoise-est:
+pnoise-est: layout
 	$(call sim,pnoise)
 
 unit:

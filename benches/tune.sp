@@ -24,6 +24,10 @@ xdut vdd vss vctrl iref en b0 b1 clk_p clk_n alyon_vco
 cload_p clk_p vss 40f
 cload_n clk_n vss 40f
 
+* reltol 3e-4: at 1e-3 the frequency wobbled by 4 ppm with the step grid,
+* near the settling rule's noise floor
+.option reltol=3e-4
+
 * kick: about 0.5 V on the tank at t = 0, so only the bias settles
 ikick xdut.outn xdut.outp pulse(0 5m 0 20p 20p 160p 1)
 
