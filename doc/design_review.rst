@@ -1,52 +1,301 @@
-Second review of the plan: cases that held
-==========================================
+Review table
+============
 
-The cases of the second review of the plan (filed as the issue "Cases from a
-second review of the plan") that held when simulated, in the project's own
-words, each with what was done. The project's review table (docs/review.md)
-carries them as cases 1 to 4 beside findings R1 to R10.
+One row for each finding of the project's design review. R1 to R10 are in
+its section "Design review of the plan". Cases 1 to 4 come from the second
+review of the plan, filed as the issue "Cases from a second review of the
+plan", and section "Review of the first cut" refers to them. F1 to F8 are in
+"Review of the first cut" and G1 to G5 in "Review of the revised plan".
+Severity: blocking if the finding makes a locked row fail or hides a
+failure; major if it hides a hazard from the user or makes a check unable
+to fail; minor for style and documents. "Covered by" names the benches,
+sign-off rows, [[fault]] entries and tests as read in the repository; a
+figure names the run that made it. "open" says what is missing.
 
-Case 1: off-state band switches stressed above 1.95 V
------------------------------------------------------
-Held for the plan: with the off switch nodes pulled to vdd, a node carrying
-75% of the tank swing would peak near 2.1-2.3 V at ff. The first cut biased
-them at vdd/2 and then found that a fixed bias must recover the common-mode
-step of start-up slowly. The bank now biases each off node from its own tank
-node through a resistor across the MIM: the nodes sit at the tank's common
-mode (about 0.5 V) and stay below about 1.1 V. The on state showed its own
-stress: without pull-downs the tank's common-mode ripple reached the switch
-nodes, and gate-drain reached 1.9 V at tt; small pull-downs fixed it. The
-tune bench prints the largest voltage across any switch terminal pair at
-every point, and the project row bank_switch_vmax holds it to 1.95 V.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-Case 2: settling checks accept slow bias drift
-----------------------------------------------
-Held for the measurement as planned: two adjacent 20-cycle windows cannot
-see a drift with a microsecond time constant. The measurement now takes
-three windows spaced by the design's slowest bias time constant, and fails
-unless they agree within 1e-4 and the drift projected from them (with the
-decay seen in the data where it is slower than the stated one) is within
-1e-4; the start-up amplitude gets the same rule at 1%. A test case with a
-1 us time constant and a 1.2% error fails, as it must. The benches then
-showed real slow nodes in the circuit (bank bias, ladder taps, tail gate);
-each was fixed at its cause (docs/failures.md).
-
-Case 3: the tap plan cannot meet the flat-band rule
----------------------------------------------------
-Held: the varactor's C(V) in this kit has its accumulation edge at V_GB of
--0.62 to -0.78 V over the corners, and no tap plan with a top tap above
-about 0.3 V keeps every off segment 0.2 V above it at Vctrl 0.2 V. The
-first cut keeps the rule's purpose instead: the lowest segment sits on vss
-and is large and loosely coupled, so its inversion slope outweighs the
-upper segments' accumulation slopes, and dC/dVctrl stays positive over
-0.2 to 1.5 V at every corner (cv bench). The V_GB rule itself stays open on
-the pending list.
-
-Case 4: the tuning grid misses the sweep's ends
------------------------------------------------
-Held: the 17-point grid neither reached 0.2 or 1.5 V nor sampled 0.3-0.5 V
-and 1.2-1.4 V, so a reversal there could pass. The tune bench now runs
-0.20 to 1.40 V in 50 mV steps and 1.50 V (26 points a band), and the
-measurement fails a band that is not strictly falling over every point from
-0.3 to 1.4 V. The model, which is not built yet, must put check points in
-both gaps; that rule waits on the pending list with the model.
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A segment's C(V) is U-shaped (depletion slope, top segments in
+       accumulation at low Vctrl). From tt to ss_cold at Vctrl 0.3-0.5 V,
+       dC/dVctrl nears zero or turns negative: the band reverses and Kvco
+       falls.
+     - blocking
+     - Segment 0 sits on vss and is the largest, so its inversion slope
+       outweighs the upper segments' accumulation. Weights and taps come
+       from C(V) runs at the corners (the failure notes, "Coverage"). The
+       V_GB rule is withdrawn (case 3, F7).
+     - Bench cv, row ``cv_dcdv_min`` (signoff/alyon.toml,
+       signoff/var_net.toml; small-signal, without the tank swing). Bench
+       tune fails a band that does not fall strictly over 0.3-1.4 V
+       (tests/test_meas.py).
+   * - R2
+     - Tap spread (res corner, temperature) adds to threshold spread. At
+       ff_hot the Kvco window runs past the last turn-on and the Kvco
+       ratio goes well over 2.2.
+     - blocking
+     - Taps and weights set again from the corner C(V) runs. The same
+       50 uA reference at every corner, stated in the datasheet as an
+       input requirement. Open: no bench prints the 0.2 V turn-on
+       half-width.
+     - Bench tune at all five corners, rows ``kvco_ratio`` and
+       ``kvco_ratio_tt`` (stretch ``kvco_ratio_typ``).
+   * - R3
+     - At ss_cold, Vgs_n + Vsg_p leaves the tail too little of the 1.71 V
+       supply. The tail leaves saturation, a 25 mV supply step moves the
+       core current and pushing goes over 60 MHz/V.
+     - blocking
+     - Tail Vsd of at least 0.2 V at ss_cold is a hard budget. The PMOS
+       pair is AC-coupled and biased at 0.4 of the tank's common mode.
+       The tail was doubled in width at the same current when pushing
+       reached 79 MHz/V at ss_cold on the drawn core (the failure notes,
+       "tail_mirror: pushing").
+     - Bench core, row ``tail_vsd_ss_cold``. Bench pushing, row
+       ``pushing`` (every corner).
+   * - R4
+     - The plan's fixed capacitance, varactor span and bank steps could
+       not cover 2.20 to 2.60 GHz: band 11 at 1.4 V stayed above the low
+       edge.
+     - blocking
+     - Budget redone in the plan. The C_min pad was later withdrawn (F7)
+       and F1 carries the capacitance question.
+     - Bench tune, rows ``coverage_low``, ``coverage_high``,
+       ``coverage_overlap`` and their typical-corner copies.
+   * - R5
+     - The current-limited amplitude, (2/pi) I_tail R_p per side, is well
+       under the 0.6 V the plan assumed and varies with R_p from band to
+       band. Turn-on widths, buffer input and the Leeson term were sized
+       on the wrong value.
+     - major
+     - Sizing uses the computed amplitude and its spread, at least 0.3 V
+       per side in every band and corner. The start-up floor is half the
+       computed amplitude.
+     - Bench tune, row ``amplitude_min`` (every point, either side;
+       tests/test_meas.py).
+   * - R6
+     - The start-up margin was sized on too small a loss. Band 11 at
+       ss_hot loses more than the planned margin covers.
+     - blocking
+     - (gm_n + gm_p)/2 of at least 13.5 mS at ss_hot and 1.71 V, with the
+       core sized for it. ff_hot added, where the drawn core's net
+       conductance is least.
+     - Bench core, row ``core_gneg_ss_hot`` (signoff/alyon.toml: ss_hot,
+       ff_hot; signoff/vco_core.toml: ss_hot, extracted core). Bench
+       startup (bands 00 and 11), row ``startup``. [[fault]]
+       tail_switch_polarity.
+   * - R7
+     - Ladder, mirror and gate-resistor noise at 1 MHz exceeded the control
+       path's budget. A filter slow enough to help would break the 100 ns
+       start-up row on a gate shared with the tail.
+     - blocking
+     - The tail and the ladder each have their own mirror leg. The ladder
+       leg's gate is filtered and the leg stays on with en = 0. Noise
+       budget split again. ``ready`` must count the ladder's settling.
+     - Bench pnoise (tank, gate and tap terms; stretch row
+       ``phase_noise``). Bench startup, row ``startup``. ``ready``: not
+       built: see signoff/pending.
+   * - R8
+     - A frequency was taken once the amplitude settled while the gates
+       and taps were still moving, so the Kvco ratio and pushing could be
+       wrong either way.
+     - blocking
+     - A frequency counts only once settled: three 20-cycle windows spaced
+       by the slowest bias time constant must agree, and the projected
+       drift must stay, within 1e-4. Each measurement is given that time
+       constant. tune kicks the tank at t = 0 so that only the bias
+       settles.
+     - tests/test_meas.py (slow chirp, slowly settling tune point).
+       Benches tune, startup, duty, pushing, idd and pnoise use the rule.
+   * - R9
+     - An imbalance set at t = 0 decayed while en = 0. An oscillator that
+       never started gave a flat envelope near zero, no guard fired, and
+       t90 came out negative.
+     - blocking
+     - Kick at the enable edge; t90 searched only after enable; envelope
+       at enable under 10% of final; final amplitude above half the
+       computed amplitude; run at least 3 x t90.
+     - tests/test_meas.py (never-starting case, stored and in full
+       precision; oscillation under the floor). Bench startup, row
+       ``startup``.
+   * - R10
+     - The planned transients over five corners on the extracted netlist
+       overran the CI time budget before extraction, DRC and faults.
+     - major
+     - Runs start near the settled state. tune later grew to 26 points a
+       band (case 4) and runs one ngspice process a band (G3). .ci/run
+       prints its wall and CPU time.
+     - Open: .ci/run prints its time but no row gates it, and no duration
+       on the extracted netlists is recorded yet.
+   * - Case 1
+     - Off-state band switches: with the off nodes pulled to vdd, a node
+       carrying most of the tank swing would peak above the kit's 1.95 V
+       rating at ff. In the on state, without pull-downs, the tank's
+       common-mode ripple reached the switch nodes.
+     - major
+     - Each off node takes its own tank node's DC through a resistor
+       across the MIM. It sits at the tank's common mode with no settling;
+       a fixed vdd/2 bias settled too slowly. Small pull-downs hold the
+       on-state nodes.
+     - Bench tune (largest voltage across any switch terminal pair, every
+       point), row ``bank_switch_vmax``.
+   * - Case 2
+     - Settling: two adjacent 20-cycle windows cannot see a drift with a
+       microsecond time constant, so a moving frequency passed as settled.
+     - blocking
+     - The rule of R8, with 1% for the start-up amplitude. The slow nodes
+       it then found (bank bias, ladder taps, tail gate) were each fixed
+       at their cause (the failure notes, "Frequency settling").
+     - tests/test_meas.py: a 1 us time constant with a 1.2% error fails
+       at a stated 1000 ns and at 5 ns. A start-up amplitude that is still
+       rising fails.
+   * - Case 3
+     - Tap plan: with this kit's varactor C(V), no tap plan with a useful
+       top tap keeps every off segment 0.2 V above flat band at Vctrl
+       0.2 V. The plan's flat-band rule cannot be met.
+     - blocking
+     - Its purpose is kept instead: segment 0 on vss, large and loosely
+       coupled, keeps dC/dVctrl positive over 0.2-1.5 V. The rule itself
+       is withdrawn from the architecture (F7).
+     - Bench cv, row ``cv_dcdv_min`` at every corner.
+   * - Case 4
+     - Tuning grid: 17 points reached neither 0.2 nor 1.5 V and skipped
+       0.3-0.5 and 1.2-1.4 V, so a reversal there could pass.
+     - blocking
+     - tune runs 0.20 to 1.40 V in 50 mV steps plus 1.50 V (26 points a
+       band). It fails a band that does not fall strictly at every step
+       from 0.3 to 1.4 V, and fails on a missing or extra point. The
+       model's check covers every sweep point (G1).
+     - Bench tune. tests/test_meas.py (non-monotonic band, missing and
+       off-grid points). The model's check: not built: see
+       signoff/pending.
+   * - F1
+     - The top edge missed at ss_hot: f_high 2.531 GHz against 2.60
+       (signoff run on commit 79affb9, schematic). Extraction lowers it
+       further.
+     - blocking
+     - Core at a higher current with narrower pairs, varactor network
+       weighted again, bank steps rebalanced (the failure notes,
+       "Coverage"). No row holds the 2% margin at each edge.
+     - Bench tune, rows ``coverage_low``, ``coverage_high`` and
+       ``coverage_overlap``, every corner, extracted core and varactor
+       network: f_high 2.667 GHz at ss_hot, f_low 2.154 GHz at ff_cold
+       (``signoff sim ... tune`` on commit fd167cd).
+   * - F2
+     - The vctrl pin's capacitance at 1 MHz is large, moves over the
+       tuning range and was not stated. A loop filter's last pole falls
+       by an order of magnitude. Benches drove vctrl from an ideal source,
+       so nothing showed it.
+     - major
+     - startup, pushing and duty drive vctrl through the loop filter's
+       last section (500 ohm, 20 pF). Bench cin prints the pin's
+       capacitance, with a 15 pF stretch target. The datasheet states the
+       filter section and the pin's admittance.
+     - Bench cin, stretch row ``vctrl_cin_max``, goal ``cin.cin_min_pf``.
+       Benches startup, pushing and duty. Model: not built: see
+       signoff/pending.
+   * - F3
+     - Standby current: with en = 0 the reference and the ladder leg keep
+       drawing current, and nothing stated it.
+     - major
+     - Bench idd prints it from a transient with en = 0 and voids the run
+       if that current has not settled. The datasheet states it.
+     - Bench idd, goal ``idd.idd_off_ma`` (bound by no limit).
+   * - F4
+     - Netlists were essays: long headers, history, scratch runs (one with
+       a machine path), references to scripts not in the repository, ruled
+       lines.
+     - minor
+     - House style: a netlist starts at its .subckt line, with reasons for
+       sizes beside the devices and history in the failure notes. A size
+       that rests on a script needs the script committed as a bench, or
+       the claim goes.
+     - Open: nothing checks it; only reading keeps it.
+   * - F5
+     - The measurement tests could not fail where they should. A Kvco
+       ratio from the first and last interval passed, worst cases sat in
+       one position or order, the 3 x t90 rule was never reached and
+       pnoise had no test.
+     - major
+     - Kvco laws with interior extremes in both orders; worst cases first,
+       last and in the middle, on either tank side; the 3 x t90 rule
+       reached; pnoise terms against known inputs; garbled noise files
+       fail.
+     - tests/test_meas.py.
+   * - F6
+     - No mismatch run and no crossings run; neither was built or listed.
+     - blocking
+     - Locked row ``duty_mismatch``, 10 fixed-seed samples at tt.
+       Crossings outside CI (slow and cold at the high supply, fast and
+       hot at the low supply, passives against transistors), each case
+       mended into a row or listed.
+     - Bench duty, row ``duty_mismatch``: 48.67 to 50.22% over the 10
+       samples (``signoff sim ... duty``, tt, commit fd167cd). Crossings:
+       run by hand, every row met, doc/crossings.md.
+   * - F7
+     - The plan's flat-band rule (case 3), the C_min pad and the tail range
+       were withdrawn or revised in the architecture, but their pending
+       rows stayed.
+     - minor
+     - Their pending rows are removed. F1 carries the capacitance question.
+     - None needed (documents): signoff/pending lists none of them.
+   * - F8
+     - The documents were in two folders, and the review table was prose
+       here and a table elsewhere.
+     - minor
+     - One doc/ folder; this table.
+     - This table; the README points to doc/.
+   * - G1
+     - As first revised, the model row judged only points outside the fit,
+       and only a fitted model that is never shipped. A fit more than 1%
+       off at a fit point would pass.
+     - blocking
+     - The figure is the worst error over every sweep point from 0.3 to
+       1.4 V, fit points included. A project row holds each corner's
+       committed parameter file to the same sweep.
+     - Locked row ``model_freq``, project row
+       ``model_committed_err_pct``: the model is not built: see
+       signoff/pending.
+   * - G2
+     - A circuit fault planted in a drawn block's schematic changes nothing
+       the benches simulate, since vco_core and var_net run from their
+       layouts. Such a fault cannot fail.
+     - major
+     - Circuit slips go into blocks that stay schematic and aim at short
+       benches or one-corner rows. Layout slips go into the layout
+       scripts.
+     - [[fault]] tail_switch_polarity (tail_mirror, row
+       ``core_gneg_ss_hot``). [[fault]] core_mim_via_missing (layout
+       script, fails lvs; signoff/vco_core.toml). No run recorded yet.
+       The model's and the logic's slips: not built: see signoff/pending.
+   * - G3
+     - A real filter on vctrl in the tune sweep would set each point's
+       settling, several times a point's run.
+     - blocking
+     - tune holds vctrl stiff, as the locked loop's filter capacitor does.
+       startup, pushing and duty take the filter section. tune runs one
+       process a band. A fault that reruns the sweep stays at one corner.
+     - Benches tune, startup, pushing and duty. No fault reruns the sweep
+       yet.
+   * - G4
+     - The controller's ready count was checked at one corner only, so a
+       count too short at another corner would pass.
+     - blocking
+     - Its bench runs around every corner's committed model parameters,
+       with start-up from the startup bench at each corner.
+     - Row ``ctrl_bench``: the controller and the model are not built: see
+       signoff/pending.
+   * - G5
+     - The work orders' wording could be read two ways: which points the
+       model is checked on, a row that "may" exist, a target inside a
+       list of gates.
+     - minor
+     - Wording fixed in the work orders. The model is checked on every
+       sweep point (G1); the pin capacitance target is a stretch row
+       (``vctrl_cin_max``).
+     - None needed (wording). Model rows: not built: see signoff/pending.

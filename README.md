@@ -7,7 +7,7 @@ linearized varactor network (four inversion-mode nfet_01v8_lvt segments
 turning on at staggered ladder taps), so that Kvco stays within a factor of
 2.2 across each band and corner. Supply 1.71-1.89 V, -20 to 100 C, no
 trim. The specification, architecture and design review are in the
-project's shared documents; docs/ holds the datasheet, the review table and
+project's shared documents; doc/ holds the datasheet, the review table and
 the design-failure notes.
 
 ## Block diagram
@@ -15,7 +15,7 @@ the design-failure notes.
 ```
               vdd
                |
-   iref --> [tail_mirror] --en      (50 uA sink in; I_tail 2.9 mA, I_lad 1.0 mA out)
+   iref --> [tail_mirror] --en      (50 uA sink in; I_tail 4.5 mA, I_lad 1.0 mA out)
               |tail    |ltop
               v        v
          [vco_core]  [var_net] <-- vctrl (gates via res_high_po, no DC current)
@@ -28,6 +28,10 @@ the design-failure notes.
 
 Top cell `alyon_vco` (spice/alyon_vco.spice), ports
 `vdd vss vctrl iref en b0 b1 clk_p clk_n`; b1 b0 = 00 is the highest band.
+vco_core and var_net are drawn (layout/, one Magic script each; plots in
+doc/layout_vco_core.png and doc/layout_var_net.png) and every bench runs
+them from their extraction; tail_mirror, band_bank and clk_buf are
+schematic.
 One block a file in spice/; benches in benches/; measurement code in meas/.
 
 ## Results
@@ -103,8 +107,10 @@ runs the measurement code's tests, the lock check and the whole sign-off
 run (what CI runs). `make startup` and `make pnoise-est` take the same
 CORNER, VDD and TEMP options.
 
-Tools the project needs: ngspice (45), Python 3 with numpy (and pytest for
-`make test`), GNU make, and `signoff`, the project's sign-off tool, which
+Tools the project needs: ngspice (45), Magic (draws vco_core and var_net
+from layout/*.tcl into build/layout and extracts them), netgen (LVS, run
+by signoff), Python 3 with numpy (and pytest for `make test`), GNU make,
+and `signoff`, the project's sign-off tool, which
 supplies the kit's models at each corner, runs every bench at every corner
 and judges each row. Its last line is the verdict: only **SIGNOFF PASS** is
 signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.

@@ -1,9 +1,10 @@
-# alyon-tank datasheet (first cut, schematic)
+# alyon-tank datasheet
 
-Status: first cut of every block, simulated on the schematic at the five
-corners of the specification. Figures come from the sign-off run named in
-the README's results table; rows not met stand in signoff/pending. Nothing
-here is extracted yet.
+Status: vco_core and var_net are drawn in Magic, checked (DRC, LVS with
+netgen) and simulated from their extraction with every capacitor;
+tail_mirror, band_bank and clk_buf are schematic, and the inductor is an
+ideal 2 nH with Q 12. Figures come from the sign-off run named in the
+README's results table; rows not met stand in signoff/pending.
 
 ## What it is
 A complementary cross-coupled LC VCO, 2.2-2.6 GHz in four bands, with a
@@ -39,12 +40,33 @@ for Wireless Communications").
 | b1, b0 | band code, CMOS levels; 00 highest band, 11 lowest |
 | clk_p, clk_n | clock outputs, each into 2 x sky130_fd_sc_hd__clkinv_4 and 20 fF |
 
+## Control pin
+vctrl drives only the varactor gates, through res_high_po, and draws no DC
+current. Its small-signal admittance is that of a capacitance with a small
+conductance: bench cin prints the capacitance at 1 MHz, least and greatest
+over Vctrl 0.3 to 1.4 V in bands 00 and 11 (cin.cin_min_pf, cin.cin_max_pf,
+in the README's results table). The loop filter sees it in parallel with
+its last capacitor. The benches startup, duty and pushing drive vctrl
+through that last section, r3 = 500 ohm and c3 = 20 pF from an ideal
+source; the tune sweep holds vctrl stiff, as the locked loop's filter
+capacitor does.
+
+## Supply current
+Enabled: about 4.5 mA of tail current, 1.0 mA in the ladder, the reference
+and the clock buffers (row supply_current, tt). With en = 0 the tail and
+buffers stop; the reference (50 uA in, 0.2 mA copies) and the ladder leg
+(1.0 mA) stay on so the taps need no precharge: bench idd prints that
+standby current (idd.idd_off_ma, in the README's results table).
+
 ## Settling
 The frequency is taken only once settled (three 20-cycle windows spaced by
 the slowest bias time constant, agreeing within 1e-4 with the projected
 drift within 1e-4). The slowest node that moves when the oscillation starts
 is a varactor gate: R_g (C_c + C_gate) is 8-11 ns over the corners; the
-benches state 12 ns. The ladder taps settle in a few ns at 1.0 mA, the tail
+tune bench states 12 ns. Where vctrl comes through the filter section
+(startup, duty, pushing), r3 times c3 and the pin's capacitance, with the
+gate resistors behind it, settles in about 27 ns; those benches state
+30 ns. The ladder taps settle in a few ns at 1.0 mA, the tail
 gate node in about 5 ns, the core's PMOS gate bias in about 4.4 ns, the
 buffer's self-bias in about 5 ns; the bank's off nodes follow the tank's
 common mode with no settling. The ladder leg's gate filter (about 1.8 us)
