@@ -52,7 +52,9 @@ set best = 1e9
 set bandbest = -1
 * the search takes the static curve with vctrl stiff, as tune does
 alter r3 r=1m
-* band ends: 40 ns runs, 20 cycles after 25 ns
+* band middles: 40 ns runs at 0.85 V, 20 cycles after 25 ns; the band
+* whose middle is nearest 2.4 GHz holds it (bands overlap, each spans
+* more than the spacing of their middles)
 foreach band 0 1 2 3
   alter vb0 dc=0
   alter vb1 dc=0
@@ -66,31 +68,21 @@ foreach band 0 1 2 3
     alter vb0 dc=$vdd_s
     alter vb1 dc=$vdd_s
   end
-  alter vvc dc=0.3
+  alter vvc dc=0.85
   tran 5p 40n 0 5p
   let vd = v(xdut.outp) - v(xdut.outn)
   meas tran ta when vd=0 rise=1 td=25n
   meas tran tb when vd=0 rise=21 td=25n
   let fq = 20/(tb - ta)
-  set fhi = "$&fq"
-  destroy all
-  alter vvc dc=1.4
-  tran 5p 40n 0 5p
-  let vd = v(xdut.outp) - v(xdut.outn)
-  meas tran ta when vd=0 rise=1 td=25n
-  meas tran tb when vd=0 rise=21 td=25n
-  let flo = 20/(tb - ta)
-  * distance from the band's middle, in units of its range
-  let dist = abs($ftarget - ($fhi + flo)/2)/($fhi - flo)
+  let dist = abs($ftarget - fq)
   if dist < $best
     set best = "$&dist"
     set bandbest = $band
-    set fa = "$fhi"
-    set fb = "$&flo"
+    set fa = "$&fq"
   end
   destroy all
 end
-echo "duty search: band $bandbest, 2.4 GHz lies $best of its range from the middle"
+echo "duty search: band $bandbest, 2.4 GHz lies $best Hz from its middle"
 alter vb0 dc=0
 alter vb1 dc=0
 if $bandbest = 1
@@ -103,11 +95,27 @@ if $bandbest = 3
   alter vb0 dc=$vdd_s
   alter vb1 dc=$vdd_s
 end
-* secants on vctrl from the band's ends, inside 0.3..1.4 V, to 1 MHz
-set va = 0.3
-set vb = 1.4
-set vmid = 0.85
-set fmid = 0
+* second point from a Kvco of -150 MHz/V, then secants on vctrl, inside
+* 0.3..1.4 V, to 1 MHz
+set va = 0.85
+let vn = 0.85 + ($fa - $ftarget)/150e6
+if vn < 0.3
+  let vn = 0.3
+end
+if vn > 1.4
+  let vn = 1.4
+end
+set vb = "$&vn"
+alter vvc dc=$vb
+tran 5p 40n 0 5p
+let vd = v(xdut.outp) - v(xdut.outn)
+meas tran ta when vd=0 rise=1 td=25n
+meas tran tb when vd=0 rise=21 td=25n
+let fq = 20/(tb - ta)
+set fb = "$&fq"
+destroy all
+set vmid = $vb
+set fmid = $fb
 set it = 0
 while $it < 8
   let vn = $vb + ($ftarget - $fb)*($vb - $va)/($fb - $fa)

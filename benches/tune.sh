@@ -1,12 +1,24 @@
 #!/usr/bin/env bash
 # tune as a command bench: benches/tune.sp run as one ngspice process a
-# band in parallel, then meas.tune over the four bands' records
+# band, TUNE_PROCS bands at a time, then meas.tune over the four bands'
+# records. signoff run starts the five corners together, so by default a
+# corner takes one core in five (one at a time on 8 cores); make tune, one
+# corner, sets 4.
 set -uo pipefail
 deck=benches/tune.sp
 tau_ns=${1:?usage: benches/tune.sh TAU_NS}
 dir=$SIGNOFF_DIR
+procs=${TUNE_PROCS:-$(( $(nproc) / 5 ))}
+[ "$procs" -ge 1 ] 2>/dev/null || procs=1
 grep -qx 'foreach band 0 1 2 3' "$deck" || { echo "tune.sh: no band loop in $deck" >&2; exit 1; }
-pids=()
+declare -A band_of rc_of
+# wait for any band; 1 when none is left to wait for
+reap() {
+  local p rc
+  wait -n -p p; rc=$?
+  [ -n "${p:-}" ] || return 1
+  rc_of[${band_of[$p]}]=$rc
+}
 for b in 0 1 2 3; do
   mkdir -p "$dir/band$b"
   {
@@ -18,11 +30,13 @@ for b in 0 1 2 3; do
   } > "$dir/band$b/run.sp"
   cp benches/spiceinit "$dir/band$b/.spiceinit"
   (cd "$dir/band$b" && exec ngspice -b run.sp > run.log 2>&1) &
-  pids+=($!)
+  band_of[$!]=$b
+  while [ "$(jobs -rp | wc -l)" -ge "$procs" ]; do reap; done
 done
+while [ "${#rc_of[@]}" -lt 4 ]; do reap || break; done
 status=0
 for b in 0 1 2 3; do
-  wait "${pids[$b]}" || { echo "tune.sh: ngspice failed on band $b (see band$b/run.log)" >&2; status=1; }
+  [ "${rc_of[$b]:-missing}" = 0 ] || { echo "tune.sh: ngspice failed on band $b, status ${rc_of[$b]:-missing} (see band$b/run.log)" >&2; status=1; }
   if grep -qiE '^(error|.*simulation interrupted)' "$dir/band$b/run.log"; then
     grep -iE '^error' "$dir/band$b/run.log" | head -n 5 >&2
     status=1

@@ -128,8 +128,9 @@ figure names the run that made it. "open" says what is missing.
        overran the CI time budget before extraction, DRC and faults.
      - major
      - Runs start near the settled state. tune later grew to 26 points a
-       band (case 4) and runs one ngspice process a band (G3). .ci/run
-       prints its wall and CPU time.
+       band (case 4) and runs one ngspice process a band (G3), as many at
+       once as the cores allow, 70 ns a point. .ci/run prints its wall
+       and CPU time.
      - Open: .ci/run prints its time but no row gates it, and no duration
        on the extracted netlists is recorded yet.
    * - Case 1
@@ -185,7 +186,9 @@ figure names the run that made it. "open" says what is missing.
      - Bench tune, rows ``coverage_low``, ``coverage_high`` and
        ``coverage_overlap``, every corner, extracted core and varactor
        network: f_high 2.667 GHz at ss_hot, f_low 2.154 GHz at ff_cold
-       (``signoff sim ... tune`` on commit fd167cd).
+       (``signoff sim ... tune`` on commit fd167cd). The least low-edge
+       margin is at ff_hot, f_low 2.167 GHz (1.5%), under the 2% aimed
+       at ff_cold; no row holds it.
    * - F2
      - The vctrl pin's capacitance at 1 MHz is large, moves over the
        tuning range and was not stated. A loop filter's last pole falls
@@ -196,7 +199,8 @@ figure names the run that made it. "open" says what is missing.
        last section (500 ohm, 20 pF). Bench cin prints the pin's
        capacitance, with a 15 pF stretch target. The datasheet states the
        filter section and the pin's admittance.
-     - Bench cin, stretch row ``vctrl_cin_max``, goal ``cin.cin_min_pf``.
+     - Bench cin (prints cin_min_pf and cin_max_pf), stretch row
+       ``vctrl_cin_max``.
        Benches startup, pushing and duty. Model: not built: see
        signoff/pending.
    * - F3
@@ -205,7 +209,7 @@ figure names the run that made it. "open" says what is missing.
      - major
      - Bench idd prints it from a transient with en = 0 and voids the run
        if that current has not settled. The datasheet states it.
-     - Bench idd, goal ``idd.idd_off_ma`` (bound by no limit).
+     - Bench idd prints idd_off_ma; no row bounds it.
    * - F4
      - Netlists were essays: long headers, history, scratch runs (one with
        a machine path), references to scripts not in the repository, ruled
@@ -279,7 +283,7 @@ figure names the run that made it. "open" says what is missing.
      - blocking
      - tune holds vctrl stiff, as the locked loop's filter capacitor does.
        startup, pushing and duty take the filter section. tune runs one
-       process a band. A fault that reruns the sweep stays at one corner.
+       process a band, as many at once as the cores allow. A fault that reruns the sweep stays at one corner.
      - Benches tune, startup, pushing and duty. No fault reruns the sweep
        yet.
    * - G4

@@ -241,3 +241,22 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   a period (not shown further).
 - Fix: the tune deck sets reltol 3e-4; the rule's tolerance and noise
   floor stay.
+
+## CI over its time budget
+- Seen: `.ci/run` on a clean clone of commit 5abaae7 took 2246 s and
+  290 CPU-minutes on 8 cores, against 30 minutes and 180 CPU-minutes.
+  signoff started the five tune corners together, each with four ngspice
+  processes a band, so about 23 processes shared 8 cores.
+- Cause: the tune sweep, 104 transients of 90 ns a corner, each about
+  14.5 s alone (band 00 at 0.5 V, tt, scratch; the same on the schematic
+  and the extraction, and at reltol 1e-3 and 3e-4), about 120 CPU-minutes
+  on a quiet machine; the crowding added to every process's CPU time.
+- Fix: tune runs 70 ns a point: the settling rule's windows start at
+  38 ns, when the gates are near settled. benches/tune.sh runs one band
+  at a time under signoff run (the cores over five), four at a time from
+  `make tune`. The tune deck steps 6 ps instead of 5 (17% fewer
+  points; the integration reads about 2e-4 lower). The duty bench finds
+  its band from the four bands' middles (four runs of 40 ns instead of
+  eight). Tune at ff_cold on this change: f_low 2.1531 GHz (2.1535 at
+  90 ns and 5 ps), Kvco ratio 1.850 (1.849), every point settled; duty at
+  tt the same to 0.001% (scratch runs of 2026-12-24).
