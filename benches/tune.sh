@@ -11,6 +11,11 @@ dir=$SIGNOFF_DIR
 procs=${TUNE_PROCS:-$(( $(nproc) / 5 ))}
 [ "$procs" -ge 1 ] 2>/dev/null || procs=1
 grep -qx 'foreach band 0 1 2 3' "$deck" || { echo "tune.sh: no band loop in $deck" >&2; exit 1; }
+grep -qx 'let tstop = 70e-9' "$deck" || { echo "tune.sh: no tstop line in $deck" >&2; exit 1; }
+# ss: the gates settle with up to 11.4 ns, 70 ns left the first window
+# about 1.5e-4 off at ss_cold and ss_hot
+tstop=70e-9
+[ "${SIGNOFF_PROCESS:-}" = ss ] && tstop=90e-9
 declare -A band_of rc_of
 # wait for any band; 1 when none is left to wait for
 reap() {
@@ -26,6 +31,7 @@ for b in 0 1 2 3; do
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     sed 1d "$deck" | sed -e "s/^foreach band 0 1 2 3\$/foreach band $b/" \
+      -e "s/^let tstop = 70e-9\$/let tstop = $tstop/" \
       -e "s|^\.include \.\./spice/|.include $PWD/spice/|"
   } > "$dir/band$b/run.sp"
   cp benches/spiceinit "$dir/band$b/.spiceinit"

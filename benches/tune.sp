@@ -37,8 +37,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 * 70 ns: the settling rule's three 20-cycle windows, 12 ns apart, from
-* 38 ns on, when the gates (up to 11.4 ns at ss_hot) are near settled
+* 38 ns on, when the gates are near settled at tt and ff; benches/tune.sh
+* sets 90 ns at ss, whose gates settle with up to 11.4 ns
 let tstop = 70e-9
+let tbank = tstop - 20e-9
 * 6 ps steps: about 60 samples a period; the trapezoidal rule reads the
 * tank about 7e-4 low at 2.6 GHz (5e-4 at 5 ps, scaling as the step squared)
 save vdd xdut.outp xdut.outn xdut.xbank.a0 xdut.xbank.b0x xdut.xbank.a1 xdut.xbank.b1x xdut.xbank.g0 xdut.xbank.g1
@@ -77,7 +79,7 @@ foreach band 0 1 2 3
     let s9 = abs(v(xdut.xbank.b1x) - v(xdut.xbank.g1))
     let s10 = abs(v(xdut.xbank.a1) - v(xdut.xbank.b1x))
     foreach sv s1 s2 s3 s4 s5 s6 s7 s8 s9 s10
-      meas tran bank_vmax_v max $sv from=50n to=70n
+      meas tran bank_vmax_v max $sv from=$&tbank to=$&tstop
     end
     destroy all
   end

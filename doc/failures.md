@@ -251,12 +251,23 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   14.5 s alone (band 00 at 0.5 V, tt, scratch; the same on the schematic
   and the extraction, and at reltol 1e-3 and 3e-4), about 120 CPU-minutes
   on a quiet machine; the crowding added to every process's CPU time.
-- Fix: tune runs 70 ns a point: the settling rule's windows start at
-  38 ns, when the gates are near settled. benches/tune.sh runs one band
-  at a time under signoff run (the cores over five), four at a time from
-  `make tune`. The tune deck steps 6 ps instead of 5 (17% fewer
-  points; the integration reads about 2e-4 lower). The duty bench finds
-  its band from the four bands' middles (four runs of 40 ns instead of
-  eight). Tune at ff_cold on this change: f_low 2.1531 GHz (2.1535 at
-  90 ns and 5 ps), Kvco ratio 1.850 (1.849), every point settled; duty at
-  tt the same to 0.001% (scratch runs of 2026-12-24).
+- Attempt 1 (commit 7e73646): tune at 70 ns a point, the settling
+  rule's windows from 38 ns on; benches/tune.sh runs one band at a time
+  under signoff run (the cores over five), four at a time from `make
+  tune`; 6 ps steps instead of 5 (17% fewer points; the integration reads
+  about 2e-4 lower); the duty bench finds its band from the four bands'
+  middles (four runs of 40 ns instead of eight). Tune at ff_cold alone:
+  f_low 2.1531 GHz (2.1535 at 90 ns and 5 ps), every point settled; duty
+  at tt the same to 0.001% (scratch). `.ci/run` on a clean clone: 2039 s
+  and 251 CPU-minutes, and 42 points each at ss_cold and ss_hot not
+  settled: at Vctrl 1.0 V and above the windows stepped by about -90 and
+  -35 ppm, the gates' 12 ns, and spread up to 1.8e-4.
+- Attempt 2: 90 ns again at ss (benches/tune.sh reads the corner's
+  process), 70 ns at tt and ff.
+- Left open: even with every tune process on a core of its own, the
+  benches run about 1.7 times slower under a full machine than alone
+  (16 s a tune point in that run, against about 9.4 s scaled from the
+  14.5 s measured alone at 90 ns and 5 ps), so the whole stays over 180
+  CPU-minutes and 30 minutes. What would cut it: a tune point started
+  from the last point's settled state instead of its operating point,
+  pushing from one run with a supply step instead of two runs a band.
