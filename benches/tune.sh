@@ -1,21 +1,14 @@
 #!/usr/bin/env bash
 # tune as a command bench: benches/tune.sp run as one ngspice process a
-# band, TUNE_PROCS bands at a time, then meas.tune over the four bands'
-# records. signoff run starts the five corners together, so by default a
-# corner takes one core in five (one at a time on 8 cores); make tune, one
-# corner, sets 4.
+# band, TUNE_PROCS bands at a time (4 unless set), then meas.tune over
+# the four bands' records
 set -uo pipefail
 deck=benches/tune.sp
 tau_ns=${1:?usage: benches/tune.sh TAU_NS}
 dir=$SIGNOFF_DIR
-procs=${TUNE_PROCS:-$(( $(nproc) / 5 ))}
+procs=${TUNE_PROCS:-4}
 [ "$procs" -ge 1 ] 2>/dev/null || procs=1
 grep -qx 'foreach band 0 1 2 3' "$deck" || { echo "tune.sh: no band loop in $deck" >&2; exit 1; }
-grep -qx 'let tstop = 70e-9' "$deck" || { echo "tune.sh: no tstop line in $deck" >&2; exit 1; }
-# ss: the gates settle with up to 11.4 ns, 70 ns left the first window
-# about 1.5e-4 off at ss_cold and ss_hot
-tstop=70e-9
-[ "${SIGNOFF_PROCESS:-}" = ss ] && tstop=90e-9
 declare -A band_of rc_of
 # wait for any band; 1 when none is left to wait for
 reap() {
@@ -31,7 +24,6 @@ for b in 0 1 2 3; do
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     sed 1d "$deck" | sed -e "s/^foreach band 0 1 2 3\$/foreach band $b/" \
-      -e "s/^let tstop = 70e-9\$/let tstop = $tstop/" \
       -e "s|^\.include \.\./spice/|.include $PWD/spice/|"
   } > "$dir/band$b/run.sp"
   cp benches/spiceinit "$dir/band$b/.spiceinit"

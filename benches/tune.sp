@@ -36,13 +36,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* 70 ns: the settling rule's three 20-cycle windows, 12 ns apart, from
-* 38 ns on, when the gates are near settled at tt and ff; benches/tune.sh
-* sets 90 ns at ss, whose gates settle with up to 11.4 ns
-let tstop = 70e-9
-let tbank = tstop - 20e-9
-* 6 ps steps: about 60 samples a period; the trapezoidal rule reads the
-* tank about 7e-4 low at 2.6 GHz (5e-4 at 5 ps, scaling as the step squared)
+* 90 ns: three 20-cycle windows 12 ns apart once the gates (up to
+* 11.4 ns at ss_hot) have settled
+let tstop = 90e-9
+* 5 ps steps: over 70 samples a period; the trapezoidal rule reads the
+* tank about 5e-4 low at 2.6 GHz
 save vdd xdut.outp xdut.outn xdut.xbank.a0 xdut.xbank.b0x xdut.xbank.a1 xdut.xbank.b1x xdut.xbank.g0 xdut.xbank.g1
 op
 let vdd_v = v(vdd)
@@ -62,7 +60,7 @@ foreach band 0 1 2 3
   end
   foreach vc 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40 1.50
     alter vvc dc=$vc
-    tran 6p $&tstop 0 6p
+    tran 5p $&tstop 0 5p
     let outp = v(xdut.outp)
     let outn = v(xdut.outn)
     wrdata tune_b{$band}_v{$vc}.dat outp outn
@@ -79,7 +77,7 @@ foreach band 0 1 2 3
     let s9 = abs(v(xdut.xbank.b1x) - v(xdut.xbank.g1))
     let s10 = abs(v(xdut.xbank.a1) - v(xdut.xbank.b1x))
     foreach sv s1 s2 s3 s4 s5 s6 s7 s8 s9 s10
-      meas tran bank_vmax_v max $sv from=$&tbank to=$&tstop
+      meas tran bank_vmax_v max $sv from=70n to=90n
     end
     destroy all
   end

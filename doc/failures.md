@@ -262,12 +262,17 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   and 251 CPU-minutes, and 42 points each at ss_cold and ss_hot not
   settled: at Vctrl 1.0 V and above the windows stepped by about -90 and
   -35 ppm, the gates' 12 ns, and spread up to 1.8e-4.
-- Attempt 2: 90 ns again at ss (benches/tune.sh reads the corner's
-  process), 70 ns at tt and ff.
-- Left open: even with every tune process on a core of its own, the
-  benches run about 1.7 times slower under a full machine than alone
-  (16 s a tune point in that run, against about 9.4 s scaled from the
-  14.5 s measured alone at 90 ns and 5 ps), so the whole stays over 180
-  CPU-minutes and 30 minutes. What would cut it: a tune point started
-  from the last point's settled state instead of its operating point,
-  pushing from one run with a supply step instead of two runs a band.
+- Attempt 2 (commit 1b5a67e): 90 ns again at ss, 70 ns at tt and ff.
+  `.ci/run`: 2133 s and 264 CPU-minutes, and band 00 at 0.30 V, ss_hot,
+  not settled (steps of -5.3 and -9.8 ppm): the 6 ps grid brought back
+  the wobble of "tune: a settled point failed the settling rule".
+- Attempt 3: the tune deck as before the budget work (90 ns, 5 ps, four
+  bands at a time), with the duty search of attempt 1; the figure of the
+  landing's CI run is in the README.
+- Left open: the budget. Under a full machine the benches run about 1.7
+  times slower than alone (16 s a 70 ns, 6 ps tune point in attempt 1's
+  run against about 9.4 s scaled from the 14.5 s measured alone at 90 ns
+  and 5 ps), and tune alone is about 120 CPU-minutes quiet. What would cut
+  it: a tune point started from the last point's settled state instead
+  of its operating point, and pushing from one run with a supply step
+  instead of two runs a band.
