@@ -128,11 +128,12 @@ figure names the run that made it. "open" says what is missing.
        overran the CI time budget before extraction, DRC and faults.
      - major
      - Runs start near the settled state. tune later grew to 26 points a
-       band (case 4) and runs one ngspice process a band (G3), as many at
-       once as the cores allow, 70 ns a point. .ci/run prints its wall
-       and CPU time.
-     - Open: .ci/run prints its time but no row gates it, and no duration
-       on the extracted netlists is recorded yet.
+       band (case 4) and runs one ngspice process a band (G3). .ci/run
+       prints its wall and CPU time.
+     - Open: on the extracted netlists CI takes about 36 minutes and 260
+       CPU-minutes on 8 cores, over the 30 and 180 of the budget
+       (signoff/pending, ci-budget; the failure notes, "CI over its time
+       budget").
    * - Case 1
      - Off-state band switches: with the off nodes pulled to vdd, a node
        carrying most of the tank swing would peak above the kit's 1.95 V
@@ -275,7 +276,8 @@ figure names the run that made it. "open" says what is missing.
        scripts.
      - [[fault]] tail_switch_polarity (tail_mirror, row
        ``core_gneg_ss_hot``). [[fault]] core_mim_via_missing (layout
-       script, fails lvs; signoff/vco_core.toml). No run recorded yet.
+       script, fails lvs; signoff/vco_core.toml). Both caught in the
+       README's CI run.
        The model's and the logic's slips: not built: see signoff/pending.
    * - G3
      - A real filter on vctrl in the tune sweep would set each point's
@@ -283,7 +285,7 @@ figure names the run that made it. "open" says what is missing.
      - blocking
      - tune holds vctrl stiff, as the locked loop's filter capacitor does.
        startup, pushing and duty take the filter section. tune runs one
-       process a band, as many at once as the cores allow. A fault that reruns the sweep stays at one corner.
+       process a band. A fault that reruns the sweep stays at one corner.
      - Benches tune, startup, pushing and duty. No fault reruns the sweep
        yet.
    * - G4

@@ -58,6 +58,17 @@ buffers stop; the reference (50 uA in, 0.2 mA copies) and the ladder leg
 (1.0 mA) stay on so the taps need no precharge: bench idd prints that
 standby current (idd.idd_off_ma, in the README's results table).
 
+## Layout
+| block | area | extracted wiring capacitance |
+|---|---|---|
+| vco_core | 60.7 x 51.2 um, 3110 um2 | 160.7 fF in all; 55.0 fF on each tank node, 65.7 fF on tail, 29.5 fF on each PMOS gate |
+| var_net | 251.8 x 113.5 um, 28570 um2 | 2506 fF in all, most of it well and deep n-well to vss and vdd; 71.6 fF on each tank node, 38.5 fF on vctrl |
+
+From `make layout` on commit 5abaae7: the area is the gds's bounding box
+(klayout), the capacitance the sum of the capacitors of Magic's
+extraction that are not devices (build/extracted/*.spice). The drawn
+blocks' plots: layout_vco_core.png, layout_var_net.png.
+
 ## Settling
 The frequency is taken only once settled (three 20-cycle windows spaced by
 the slowest bias time constant, agreeing within 1e-4 with the projected
