@@ -130,7 +130,7 @@ figure names the run that made it. "open" says what is missing.
      - Runs start near the settled state. tune later grew to 26 points a
        band (case 4) and runs one ngspice process a band (G3). .ci/run
        prints its wall and CPU time.
-     - Open: on the extracted netlists CI takes about 36 minutes and 260
+     - Open: on the extracted netlists CI takes 2733 s and 350
        CPU-minutes on 8 cores, over the 30 and 180 of the budget
        (signoff/pending, ci-budget; the failure notes, "CI over its time
        budget").
