@@ -49,7 +49,7 @@ build/extracted/%.merged.spice: build/layout/%.gds spice/%.spice layout/merge_fi
 
 # tune is a command bench: its measurement goes to command.log
 tune: layout
-	TUNE_PROCS=4 $(call sim,tune)
+	$(call sim,tune)
 	@cat $$(ls -td $(call post_logs,tune)/*/ | head -n 1)command.log
 
 startup: layout

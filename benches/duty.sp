@@ -95,8 +95,8 @@ if $bandbest = 3
   alter vb0 dc=$vdd_s
   alter vb1 dc=$vdd_s
 end
-* second point from a Kvco of -150 MHz/V, then secants on vctrl, inside
-* 0.3..1.4 V, to 1 MHz
+* second point from a Kvco of -150 MHz/V (mid-range Kvco of the tune
+* bench), then secants on vctrl, inside 0.3..1.4 V, to 1 MHz
 set va = 0.85
 let vn = 0.85 + ($fa - $ftarget)/150e6
 if vn < 0.3

@@ -7,7 +7,7 @@ deck=benches/tune.sp
 tau_ns=${1:?usage: benches/tune.sh TAU_NS}
 dir=$SIGNOFF_DIR
 procs=${TUNE_PROCS:-4}
-[ "$procs" -ge 1 ] 2>/dev/null || procs=1
+[ "$procs" -ge 1 ] 2>/dev/null || { echo "tune.sh: TUNE_PROCS must be a whole number of at least 1, not '$procs'" >&2; exit 1; }
 grep -qx 'foreach band 0 1 2 3' "$deck" || { echo "tune.sh: no band loop in $deck" >&2; exit 1; }
 declare -A band_of rc_of
 # wait for any band; 1 when none is left to wait for
