@@ -53,9 +53,10 @@ set bandbest = -1
 * the search takes the static curve with vctrl stiff, as tune does
 alter r3 r=1m
 * band middles: 40 ns runs at 0.85 V, 20 cycles after 25 ns; the band
-* whose middle is nearest 2.4 GHz holds it (bands overlap, each spans
-* more than the spacing of their middles)
-foreach band 0 1 2 3
+* whose middle is nearest 2.4 GHz holds it. Only 01 and 10 are tried:
+* their middles lie at 2.37-2.48 and 2.22-2.35 GHz over the corners,
+* those of 00 and 11 at 2.56 GHz and above and 2.23 GHz and below (tune)
+foreach band 1 2
   alter vb0 dc=0
   alter vb1 dc=0
   if $band = 1

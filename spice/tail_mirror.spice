@@ -24,29 +24,13 @@ xrb1 pb r vss sky130_fd_pr__res_high_po_1p41 l=3.13
 
 * tail leg, 184 units, 4.5 mA: eight parts, the kit bins w <= 1010 um
 * low vov: saturated at ss_cold and 1.685 V, so pushing stays low
-xmt1 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
-+ ad=80.04 as=81.0 pd=592.0 ps=598.8
-xmt2 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
-+ ad=80.04 as=81.0 pd=592.0 ps=598.8
-xmt3 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
-+ ad=80.04 as=81.0 pd=592.0 ps=598.8
-xmt4 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
-+ ad=80.04 as=81.0 pd=592.0 ps=598.8
-xmt5 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
-+ ad=80.04 as=81.0 pd=592.0 ps=598.8
-xmt6 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
-+ ad=80.04 as=81.0 pd=592.0 ps=598.8
-xmt7 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
-+ ad=80.04 as=81.0 pd=592.0 ps=598.8
-xmt8 dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138
+xmt dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138 m=8 mult=8
 + ad=80.04 as=81.0 pd=592.0 ps=598.8
 * enable switch in the drain, 40 mV at 4.5 mA, ss_cold
 xms tail enb dt vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120
 + ad=87.0 as=88.45 pd=634.8 ps=645.38
 * dummy on pb, 44 units driven by e3: cancels the tail's enable kick
-xmd1 e3 pb e3 vdd sky130_fd_pr__pfet_01v8 w=528 l=0.75 nf=132
-+ ad=76.56 as=78.4 pd=566.3 ps=579.7
-xmd2 e3 pb e3 vdd sky130_fd_pr__pfet_01v8 w=528 l=0.75 nf=132
+xmd e3 pb e3 vdd sky130_fd_pr__pfet_01v8 w=528 l=0.75 nf=132 m=2 mult=2
 + ad=76.56 as=78.4 pd=566.3 ps=579.7
 
 * enable buffer: en -> e1 -> e2 -> enb (switch), e1 -> e3 (dummy)
