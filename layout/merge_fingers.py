@@ -7,7 +7,9 @@ Magic extracts each finger as its own transistor; ngspice then runs
 hundreds of BSIM4 instances where the schematic has a few with m. Fingers
 of one model, w and l whose terminals are the same nets (drain and source
 in either order) become one instance with m = their count and the mean of
-their junction areas and perimeters, so the total junction is unchanged.
+their junction areas and perimeters, so the total junction is unchanged;
+mult = m too, since the kit's mismatch scales with sqrt(w l mult) and m
+alone would give the whole group one finger's spread.
 Every other line, the capacitors included, is copied as it is.
 """
 
@@ -65,7 +67,7 @@ def merge(lines):
         n = grp["m"]
         ad, as_, pd, ps = (grp[p] / n for p in ("ad", "as", "pd", "ps"))
         text.append(f"{grp['name']} {grp['d']} {g} {grp['s']} {b} {model} ad={ad:.6g} pd={pd:.6g}"
-                    f" as={as_:.6g} ps={ps:.6g} w={w} l={l} m={n}")
+                    f" as={as_:.6g} ps={ps:.6g} w={w} l={l} m={n} mult={n}")
     return text
 
 

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Write the README's Results section from a sign-off run.
+
+Usage: python3 doc/results.py RUN SCHEMATIC --commit C --date D --wall S --cpu M --verdict V
+
+RUN is the spec folder of a whole `signoff run signoff/alyon.toml` (its
+table.md and values.csv); SCHEMATIC the spec folder of a `signoff sim
+... --schematic` run of the same commit's benches. Replaces the README's
+text from "## Results" up to the next "## " heading.
+"""
+
+import argparse
+import csv
+import collections
+import re
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+# row, label, format
+PER_CORNER = [
+    ("coverage_low", "f_low GHz", "{:.4f}"),
+    ("coverage_high", "f_high GHz", "{:.4f}"),
+    ("coverage_overlap", "overlap MHz", "{:.1f}"),
+    ("kvco_ratio", "Kvco ratio", "{:.3f}"),
+    ("amplitude_min", "least amplitude V", "{:.3f}"),
+    ("bank_switch_vmax", "bank switch max V", "{:.3f}"),
+    ("startup", "start-up ns", "{:.2f}"),
+    ("duty", "duty %", "{:.2f}"),
+    ("pushing", "pushing MHz/V", "{:.1f}"),
+    ("cv_dcdv_min", "least dC/dVctrl fF/V", "{:.1f}"),
+    ("vctrl_cin_max", "vctrl C at 1 MHz, greatest, pF", "{:.1f}"),
+    ("core_gneg_ss_hot", "core conductance mS", "{:.2f}"),
+    ("tail_vsd_ss_cold", "tail Vsd V", "{:.3f}"),
+    ("supply_current", "supply current mA", "{:.2f}"),
+    ("phase_noise", "phase noise est. dBc/Hz", "{:.1f}"),
+]
+
+
+def values(folder):
+    """{row: {where: value}}; a bench that prints a figure many times at one
+    corner (bank switch stress, a point at a time) gives its largest."""
+    v = collections.defaultdict(dict)
+    with open(Path(folder) / "values.csv") as fh:
+        for r in csv.DictReader(fh):
+            x = float(r["value"])
+            old = v[r["row"]].get(r["where"])
+            v[r["row"]][r["where"]] = x if old is None else max(old, x)
+    return v
+
+
+def section(a):
+    table = (Path(a.run) / "table.md").read_text().strip().splitlines()
+    # signoff calls a netlist with any schematic block "schematic"; here
+    # vco_core and var_net are extracted in every row
+    table = [re.sub(r"\b(met|missed) on the schematic", r"\1", line) for line in table]
+    ext, sch = values(a.run), values(a.schematic)
+    mism = sorted(ext.get("duty_mismatch", {}).values())
+    out = [
+        "## Results",
+        "",
+        f"Written by doc/results.py from the clean-clone `.ci/run` of commit {a.commit}",
+        f"({a.date}): verdict {a.verdict}, {a.wall} s of wall time and {a.cpu}",
+        "CPU-minutes on 8 cores. Every row ran with vco_core and var_net",
+        "extracted (Magic, wiring capacitance) and tail_mirror, band_bank and",
+        "clk_buf from their schematics; signoff's status column says \"on the",
+        "schematic\" for any netlist with a schematic block, which is left out",
+        "here. Rows with one corner name it in their reason.",
+        "",
+    ] + table + [
+        "",
+        "Per corner: the extracted core from the same run, and in brackets",
+        f"the schematic of every block (`signoff sim signoff/alyon.toml BENCHES",
+        f"--schematic` on commit {a.commit}, the same benches):",
+        "",
+        "| figure | " + " | ".join(CORNERS) + " |",
+        "|---|" + "---|" * len(CORNERS),
+    ]
+    for row, label, fmt in PER_CORNER:
+        if row not in ext:
+            continue
+        cells = []
+        for c in CORNERS:
+            if c not in ext[row]:
+                cells.append("")
+                continue
+            s = fmt.format(ext[row][c])
+            if c in sch.get(row, {}):
+                s += " (" + fmt.format(sch[row][c]) + ")"
+            cells.append(s)
+        out.append(f"| {label} | " + " | ".join(cells) + " |")
+    if mism:
+        out += ["", f"Duty over the 10 fixed-seed mismatch samples at tt, extracted core:"
+                f" {mism[0]:.2f} to {mism[-1]:.2f} %."]
+    out += ["", "Open rows and their reasons: signoff/pending, which CI prints.", ""]
+    return "\n".join(out)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("run")
+    ap.add_argument("schematic")
+    for k in ("commit", "date", "wall", "cpu", "verdict"):
+        ap.add_argument("--" + k, required=True)
+    ap.add_argument("--readme", default="README.md")
+    a = ap.parse_args()
+    text = Path(a.readme).read_text()
+    start = text.index("## Results")
+    end = text.index("\n## ", start + 3) + 1
+    Path(a.readme).write_text(text[:start] + section(a) + text[end:])
+
+
+if __name__ == "__main__":
+    main()

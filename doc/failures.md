@@ -269,10 +269,26 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
 - Attempt 3: the tune deck as before the budget work (90 ns, 5 ps, four
   bands at a time), with the duty search of attempt 1; the figure of the
   landing's CI run is in the README.
-- Left open: the budget. Under a full machine the benches run about 1.7
-  times slower than alone (16 s a 70 ns, 6 ps tune point in attempt 1's
-  run against about 9.4 s scaled from the 14.5 s measured alone at 90 ns
-  and 5 ps), and tune alone is about 120 CPU-minutes quiet. What would cut
-  it: a tune point started from the last point's settled state instead
-  of its operating point, and pushing from one run with a supply step
-  instead of two runs a band.
+- Attempt 4 (scratch runs of 2026-12-24 on commit 8d85396, tt and
+  ss_hot, bands 00 and 11): one transient a band, Vctrl stepped 50 mV
+  after each hold instead of a run from the operating point per point.
+  The step's frequency change (up to 5e-3) follows the gates with 8 to
+  10.5 ns (5 ns below 0.5 V, with a -50 ppm tail of about 15 ns): with
+  45 ns holds the windows spread 6e-4 to 1.25e-3 (ss_hot, 1.4 to 1.5 V),
+  so a hold needs about 75 ns, 17% less than 90 ns and the operating
+  point (not adopted: it alone leaves the budget missed). A shaped step (2.07 times the step for 6 ns) left spreads of
+  1.5e-4 to 3e-4 in 50 ns holds: one shape cannot match 5 to 10.5 ns.
+  `.option bypass=1` ran 13% faster but the frequency drifted 5 to
+  10 ppm per 12 ns, and 16 points at tt failed the settling rule. Kept:
+  the tail's eight parts and two dummies as m-instances (8 fewer BSIM4
+  instances, about 6% a run, same operating point) and the duty search
+  over bands 01 and 10 only; the fingers merged with mult as well as m
+  (layout/merge_fingers.py), which the kit's mismatch needs.
+- Left open: the budget. A tune point cannot be shorter than the settling
+  rule's 80 cycles (32 ns) plus the gates' relaxation; at about 75 ns a
+  point the 520 points of the five corners are about 110 CPU-minutes
+  alone, the other benches about 60, and a full machine runs each
+  process 1.3 to 1.8 times slower than alone (scratch: eight copies of
+  one deck at once, 1.3 times). The budget needs about half of today's
+  CPU time. Faster gates would need a smaller R_g, which the network's
+  Q >= 40 sets, and the lock sets the sweep's five corners.
