@@ -130,10 +130,10 @@ figure names the run that made it. "open" says what is missing.
      - Runs start near the settled state. tune later grew to 26 points a
        band (case 4) and runs one ngspice process a band (G3). .ci/run
        prints its wall and CPU time.
-     - Open: on the extracted netlists CI takes 2733 s and 350
-       CPU-minutes on 8 cores, over the 30 and 180 of the budget
-       (signoff/pending, ci-budget; the failure notes, "CI over its time
-       budget").
+     - Open, out of reach after four attempts: on the extracted netlists
+       CI takes 2032 s and 258 CPU-minutes on 8 cores (commit 1e41cb3),
+       over the 30 and 180 of the budget (signoff/pending, ci-budget; the
+       failure notes, "CI over its time budget").
    * - Case 1
      - Off-state band switches: with the off nodes pulled to vdd, a node
        carrying most of the tank swing would peak above the kit's 1.95 V

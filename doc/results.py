@@ -48,6 +48,25 @@ def values(folder):
     return v
 
 
+def printed(log, name):
+    m = re.search(rf"^{name} = (\S+)", Path(log).read_text(), re.M) if Path(log).exists() else None
+    return float(m.group(1)) if m else None
+
+
+def bench_figures(run):
+    """Figures the benches print beside their rows: standby current, and the
+    vctrl pin's least capacitance at 1 MHz."""
+    out = []
+    off = printed(Path(run) / "idd" / "tt" / "run.log", "idd_off_ma")
+    if off is not None:
+        out.append(f"Supply current with en = 0 (bench idd, tt, extracted core): {off:.2f} mA.")
+    cmin = {c: printed(Path(run) / "cin" / c / "run.log", "cin_min_pf") for c in CORNERS}
+    if all(v is not None for v in cmin.values()):
+        out.append("vctrl pin at 1 MHz, least capacitance over Vctrl 0.3 to 1.4 V (bench cin): "
+                   + ", ".join(f"{c} {v:.1f} pF" for c, v in cmin.items()) + ".")
+    return out
+
+
 def section(a):
     table = (Path(a.run) / "table.md").read_text().strip().splitlines()
     # signoff calls a netlist with any schematic block "schematic"; here
@@ -91,7 +110,10 @@ def section(a):
     if mism:
         out += ["", f"Duty over the 10 fixed-seed mismatch samples at tt, extracted core:"
                 f" {mism[0]:.2f} to {mism[-1]:.2f} %."]
-    out += ["", "Open rows and their reasons: signoff/pending, which CI prints.", ""]
+    extra = bench_figures(a.run)
+    if extra:
+        out += [""] + extra
+    out += ["", "Open rows and their reasons: signoff/pending, which CI prints.", "", ""]
     return "\n".join(out)
 
 

@@ -36,59 +36,72 @@ One block a file in spice/; benches in benches/; measurement code in meas/.
 
 ## Results
 
-From `signoff run signoff/alyon.toml` on commit 79affb9 (2026-12-24, on
-the schematic netlists: nothing is drawn or extracted yet), its
-spec/table.md as written. The clean-clone CI run of commit e9bb885 (same
-circuits and benches) gave the same figures to the last digit and the
-verdict SIGNOFF OPEN, with the open rows of signoff/pending; it took 39
-minutes on this 8-core machine. Rows with one corner name it in their
-reason (supply current: tt; tail Vsd: ss_cold; core conductance: ss_hot).
+Written by doc/results.py from the clean-clone `.ci/run` of commit 1e41cb3
+(2026-12-24): verdict SIGNOFF OPEN, 2032 s of wall time and 258.4
+CPU-minutes on 8 cores. Every row ran with vco_core and var_net
+extracted (Magic, wiring capacitance) and tail_mirror, band_bank and
+clk_buf from their schematics; signoff's status column says "on the
+schematic" for any netlist with a schematic block, which is left out
+here. Rows with one corner name it in their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Coverage, low edge: lowest frequency of the four bands, Vctrl 0.3 to 1.4 V | at most 2.2 | 2.1261 | GHz | ff_cold | 1.9849 | 2.1261 | met on the schematic |
-| Coverage, high edge: highest frequency of the four bands, Vctrl 0.3 to 1.4 V | at least 2.6 | 2.5312 | GHz | ss_hot | 2.5312 | 2.6734 | missed on the schematic |
-| Coverage is continuous: least overlap of adjacent bands, Vctrl 0.3 to 1.4 V | at least 0 | 23.081 | MHz | ss_hot | 23.081 | 75.244 | met on the schematic |
-| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band | at most 2.2 | 1.8734 |  | ff_cold | 1.2767 | 1.8734 | met on the schematic |
-| Start-up: enable to 90% of final amplitude | at most 100 | 10.478 | ns | ss_hot | 6.6985 | 10.478 | met on the schematic |
-| Buffer duty cycle into its load at 2.4 GHz | at least 45, at most 55 | 48.958 | % | ss_hot | 48.958 | 50.231 | met on the schematic |
-| Frequency pushing \|df/dVDD\| at Vctrl 0.8 V, worst band | at most 60 | 34.105 | MHz/V | ss_cold | 14.562 | 34.105 | met on the schematic |
-| Supply current at 1.8 V, 27 C, typical | at most 9 | 5.4963 | mA | tt | 5.4963 | 5.4963 | met on the schematic |
-| Model frequency against the extracted transistors, Vctrl 0.3 to 1.4 V, all bands | at most 1 |  | % |  |  |  | not measured |
-| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical | at most 1.6 | 1.2767 |  | tt | 1.2767 | 1.2767 | met on the schematic (stretch) |
-| Phase noise at 1 MHz offset from 2.4 GHz, estimated from .noise (Leeson) | at most -115 | -110.66 | dBc/Hz | ff_hot | -113.94 | -110.66 | missed on the schematic (stretch) |
-| Coverage, low edge, typical corner | at most 2.2 | 2.0537 | GHz | tt | 2.0537 | 2.0537 | met on the schematic |
-| Coverage, high edge, typical corner | at least 2.6 | 2.61 | GHz | tt | 2.61 | 2.61 | met on the schematic |
-| Coverage continuous, typical corner | at least 0 | 54.002 | MHz | tt | 54.002 | 54.002 | met on the schematic |
-| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical corner | at most 2.2 | 1.2767 |  | tt | 1.2767 | 1.2767 | met on the schematic |
-| Varactor network: least dC/dVctrl over Vctrl 0.2 to 1.5 V is above zero (design review R1) | at least 0 | 32.8 | fF/V | ss_cold | 32.8 | 337.6 | met on the schematic |
-| Tail Vsd while oscillating, ss_cold (design review R3) | at least 0.2 | 0.58333 | V | ss_cold | 0.58333 | 0.58333 | met on the schematic |
-| Least tank amplitude per side over all bands and Vctrl points (design review R5) | at least 0.3 | 0.42987 | V | ss_hot | 0.42987 | 0.49184 | met on the schematic |
-| Core negative conductance (gm_n + gm_p)/2, ss_hot (design review R6) | at least 13.5 | 14.209 | mS | ss_hot | 14.209 | 14.209 | met on the schematic |
-| Highest voltage on a band-bank switch node while oscillating; the kit rates nfet_01v8 at 1.95 V (second review, case 1) | at most 1.95 | 1.9018 | V | ff_hot | 0.010641 | 1.9018 | met on the schematic |
+| Coverage, low edge: lowest frequency of the four bands, Vctrl 0.3 to 1.4 V | at most 2.2 | 2.1668 | GHz | ff_hot | 2.0255 | 2.1668 | met |
+| Coverage, high edge: highest frequency of the four bands, Vctrl 0.3 to 1.4 V | at least 2.6 | 2.6666 | GHz | ss_hot | 2.6666 | 2.8 | met |
+| Coverage is continuous: least overlap of adjacent bands, Vctrl 0.3 to 1.4 V | at least 0 | 11.468 | MHz | ss_hot | 11.468 | 69.185 | met |
+| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band | at most 2.2 | 1.8492 |  | ff_cold | 1.2456 | 1.8492 | met |
+| Start-up: enable to 90% of final amplitude | at most 100 | 8.5184 | ns | ss_hot | 5.6899 | 8.5184 | met |
+| Buffer duty cycle into its load at 2.4 GHz | at least 45, at most 55 | 49.072 | % | ss_hot | 49.072 | 50.186 | met |
+| Frequency pushing \|df/dVDD\| at Vctrl 0.8 V, worst band | at most 60 | 42.267 | MHz/V | ss_cold | 0.29458 | 42.267 | met |
+| Supply current at 1.8 V, 27 C, typical | at most 9 | 7.1806 | mA | tt | 7.1806 | 7.1806 | met |
+| Model frequency against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 |  | % |  |  |  | not measured |
+| Coverage, low edge, typical corner | at most 2.2 | 2.0856 | GHz | tt | 2.0856 | 2.0856 | met |
+| Coverage, high edge, typical corner | at least 2.6 | 2.7309 | GHz | tt | 2.7309 | 2.7309 | met |
+| Coverage continuous, typical corner | at least 0 | 45.426 | MHz | tt | 45.426 | 45.426 | met |
+| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical corner | at most 2.2 | 1.2777 |  | tt | 1.2777 | 1.2777 | met |
+| Buffer duty cycle into its load at 2.4 GHz, 10 fixed-seed mismatch samples | at least 45, at most 55 | 48.855 | % | tt sample 3 | 48.855 | 50.597 | met |
+| Controller bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Controller reset test in Icarus: unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| Controller through the kit's OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
+| Controller worst slack, setup and hold, slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller worst slack, setup and hold, fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical | at most 1.6 | 1.2777 |  | tt | 1.2777 | 1.2777 | met (stretch) |
+| Phase noise at 1 MHz offset from 2.4 GHz, estimated from .noise (Leeson) | at most -115 | -109.44 | dBc/Hz | ff_hot | -112.74 | -109.44 | missed (stretch) |
+| Varactor network: least dC/dVctrl over Vctrl 0.2 to 1.5 V is above zero (design review R1) | at least 0 | 15.2 | fF/V | ss_cold | 15.2 | 342.4 | met |
+| Tail Vsd while oscillating, ss_cold (design review R3) | at least 0.2 | 0.35659 | V | ss_cold | 0.35659 | 0.35659 | met |
+| Least tank amplitude per side over all bands and Vctrl points (design review R5) | at least 0.3 | 0.5415 | V | ff_hot | 0.5415 | 0.62206 | met |
+| Core negative conductance (gm_n + gm_p)/2 less the pairs' output conductance, ss_hot and ff_hot (design review R6) | at least 13.5 | 14.927 | mS | ff_hot | 14.927 | 15.226 | met |
+| Highest voltage on a band-bank switch node while oscillating; the kit rates nfet_01v8 at 1.95 V (second review, case 1) | at most 1.95 | 1.9052 | V | ff_hot | 0.017191 | 1.9052 | met |
+| vctrl pin capacitance at 1 MHz, greatest over Vctrl 0.3 to 1.4 V and bands 00, 11 (the work order's second target, not a gate) | at most 15 | 26.743 | pF | ss_cold | 24.318 | 26.743 | missed (stretch) |
 
-Per corner, from the same run (spec/values.csv; amplitude per side, the
-least over all points; bank switch: the largest voltage across any switch
-terminal pair; phase noise: a Leeson estimate with its FM terms bounded
-from above, see meas/pnoise.py):
+Per corner: the extracted core from the same run, and in brackets
+the schematic of every block (`signoff sim signoff/alyon.toml BENCHES
+--schematic` on commit 1e41cb3, the same benches):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| f_low GHz | 2.054 | 1.999 | 1.985 | 2.126 | 2.112 |
-| f_high GHz | 2.610 | 2.602 | **2.531** | 2.673 | 2.622 |
-| overlap MHz | 54 | 56 | 23 | 75 | 45 |
-| Kvco ratio | 1.28 | 1.49 | 1.32 | 1.87 | 1.72 |
-| start-up ns | 8.2 | 10.5 | 10.5 | 6.7 | 7.4 |
-| duty % | 49.8 | 49.9 | 49.0 | 50.2 | 49.5 |
-| pushing MHz/V | 21.8 | 34.1 | 17.0 | 29.2 | 14.6 |
-| least amplitude V | 0.467 | 0.456 | 0.430 | 0.492 | 0.456 |
-| bank switch max V | 1.81 | 1.72 | 1.73 | 1.90 | 1.90 |
-| phase noise est. dBc/Hz | -112.0 | -113.9 | -113.1 | -111.0 | -110.7 |
+| f_low GHz | 2.0856 (2.1145) | 2.0255 (2.0538) | 2.0260 (2.0546) | 2.1535 (2.1832) | 2.1668 (2.1975) |
+| f_high GHz | 2.7309 (2.8095) | 2.6911 (2.7696) | 2.6666 (2.7430) | 2.7921 (2.8728) | 2.8000 (2.8812) |
+| overlap MHz | 45.4 (55.7) | 37.4 (46.4) | 11.5 (18.5) | 69.2 (82.0) | 44.4 (55.4) |
+| Kvco ratio | 1.278 (1.305) | 1.296 (1.263) | 1.246 (1.228) | 1.849 (1.888) | 1.744 (1.777) |
+| least amplitude V | 0.602 (0.607) | 0.605 (0.609) | 0.559 (0.565) | 0.622 (0.629) | 0.541 (0.549) |
+| bank switch max V | 1.820 (1.821) | 1.732 (1.734) | 1.735 (1.737) | 1.904 (1.905) | 1.905 (1.906) |
+| start-up ns | 6.70 (6.54) | 8.39 (8.15) | 8.52 (8.22) | 5.69 (5.48) | 6.17 (5.91) |
+| duty % | 49.65 (49.66) | 49.81 (49.72) | 49.07 (49.00) | 50.19 (50.19) | 49.79 (49.79) |
+| pushing MHz/V | 16.7 (18.4) | 42.3 (46.8) | 17.4 (19.9) | 18.3 (19.7) | 0.3 (0.4) |
+| least dC/dVctrl fF/V | 239.6 (249.6) | 15.2 (29.6) | 342.4 (366.0) | 113.2 (117.6) | 140.4 (146.4) |
+| vctrl C at 1 MHz, greatest, pF | 25.5 (24.7) | 26.7 (25.9) | 26.4 (25.6) | 24.6 (23.8) | 24.3 (23.5) |
+| core conductance mS |  |  | 15.23 (15.29) |  | 14.93 (15.01) |
+| tail Vsd V |  | 0.357 (0.359) |  |  |  |
+| supply current mA | 7.18 (7.21) |  |  |  |  |
+| phase noise est. dBc/Hz | -111.3 (-110.3) | -112.7 (-111.7) | -112.2 (-111.3) | -110.5 (-109.6) | -109.4 (-108.5) |
 
-Supply current at tt: 5.50 mA. Not met: coverage_high at ss_hot
-(2.531 GHz against 2.60; the tank holds more capacitance than the plan's
-3.4 pF at band 00), and the model row, whose model is not built; the
-phase-noise stretch row is missed on its estimate. See signoff/pending.
+Duty over the 10 fixed-seed mismatch samples at tt, extracted core: 48.86 to 50.60 %.
+
+Supply current with en = 0 (bench idd, tt, extracted core): 1.45 mA.
+vctrl pin at 1 MHz, least capacitance over Vctrl 0.3 to 1.4 V (bench cin): tt 19.5 pF, ss_cold 20.6 pF, ss_hot 21.6 pF, ff_cold 17.7 pF, ff_hot 18.7 pF.
+
+Open rows and their reasons: signoff/pending, which CI prints.
 
 ## Set-up
 

@@ -267,8 +267,9 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   not settled (steps of -5.3 and -9.8 ppm): the 6 ps grid brought back
   the wobble of "tune: a settled point failed the settling rule".
 - Attempt 3: the tune deck as before the budget work (90 ns, 5 ps, four
-  bands at a time), with the duty search of attempt 1; the figure of the
-  landing's CI run is in the README.
+  bands at a time), with the duty search of attempt 1. `.ci/run` on a
+  clean clone of commit 8733329: 2733 s and 349.5 CPU-minutes, every
+  built row met.
 - Attempt 4 (scratch runs of 2026-12-24 on commit 8d85396, tt and
   ss_hot, bands 00 and 11): one transient a band, Vctrl stepped 50 mV
   after each hold instead of a run from the operating point per point.
@@ -283,7 +284,9 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   the tail's eight parts and two dummies as m-instances (8 fewer BSIM4
   instances, about 6% a run, same operating point) and the duty search
   over bands 01 and 10 only; the fingers merged with mult as well as m
-  (layout/merge_fingers.py), which the kit's mismatch needs.
+  (layout/merge_fingers.py), which the kit's mismatch needs. `.ci/run`
+  on a clean clone of commit 1e41cb3: 2032 s and 258.4 CPU-minutes,
+  every built row met (the README's results).
 - Left open: the budget. A tune point cannot be shorter than the settling
   rule's 80 cycles (32 ns) plus the gates' relaxation; at about 75 ns a
   point the 520 points of the five corners are about 110 CPU-minutes
