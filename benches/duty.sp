@@ -53,9 +53,9 @@ set bandbest = -1
 * the search takes the static curve with vctrl stiff, as tune does
 alter r3 r=1m
 * band middles: 40 ns runs at 0.85 V, 20 cycles after 25 ns; the band
-* whose middle is nearest 2.4 GHz holds it. Only 01 and 10 are tried:
-* their middles lie at 2.37-2.48 and 2.22-2.35 GHz over the corners,
-* those of 00 and 11 at 2.56 GHz and above and 2.23 GHz and below (tune)
+* whose middle is nearest 2.4 GHz holds it. Only 01 and 10 are tried,
+* the nearest at every corner; a wrong band fails the post's frequency
+* check, never passes (failure notes, CI over its time budget)
 foreach band 1 2
   alter vb0 dc=0
   alter vb1 dc=0

@@ -23,6 +23,7 @@ xra dr pb vss sky130_fd_pr__res_high_po_0p69 l=2.63
 xrb1 pb r vss sky130_fd_pr__res_high_po_1p41 l=3.13
 
 * tail leg, 184 units, 4.5 mA: eight parts, the kit bins w <= 1010 um
+* m for the parts, mult for the kit's mismatch by area
 * low vov: saturated at ss_cold and 1.685 V, so pushing stays low
 xmt dt pb vdd vdd sky130_fd_pr__pfet_01v8 w=552 l=0.75 nf=138 m=8 mult=8
 + ad=80.04 as=81.0 pd=592.0 ps=598.8

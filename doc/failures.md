@@ -283,7 +283,9 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   10 ppm per 12 ns, and 16 points at tt failed the settling rule. Kept:
   the tail's eight parts and two dummies as m-instances (8 fewer BSIM4
   instances, about 6% a run, same operating point) and the duty search
-  over bands 01 and 10 only; the fingers merged with mult as well as m
+  over bands 01 and 10 only (at 0.85 V their middles lie at 2.374-2.484
+  and 2.222-2.345 GHz over the corners, those of 00 and 11 at 2.560 and
+  above and 2.228 and below: tune in `.ci/run` of commit 8733329); the fingers merged with mult as well as m
   (layout/merge_fingers.py), which the kit's mismatch needs. `.ci/run`
   on a clean clone of commit 1e41cb3: 2032 s and 258.4 CPU-minutes,
   every built row met (the README's results).
