@@ -5,6 +5,7 @@
 #   make tune                                  tt, 1.8 V, 27 C
 #   make tune CORNER=ss VDD=1.71 TEMP=-20      any process with supply and temperature
 #   make startup | make pnoise-est             same CORNER/VDD/TEMP options
+#   make model-check CORNER=ss VDD=1.71 TEMP=-20   fits the model, writes model/
 #   make layout                                draws vco_core and var_net into build/layout
 #   make test                                  what CI runs
 #   make signoff                               the whole sign-off run
@@ -25,8 +26,9 @@ at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = $(SIGNOFF) sim $(CONFIG) $(1) --corner $(corner_name) $(at_args)
 # the run folder of the last `signoff sim` of a bench
 post_logs = build/signoff/alyon.sim.$(1)/spec/$(1)
+last_run = $$(ls -td $(call post_logs,$(1))/*/ | head -n 1)
 
-.PHONY: tune startup pnoise-est test signoff lock unit help layout
+.PHONY: tune startup pnoise-est model-check test signoff lock unit help layout
 .SECONDARY:
 
 MAGIC   ?= magic
@@ -34,7 +36,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := vco_core var_net
 
 help:
-	@sed -n '2,13p' Makefile
+	@sed -n '2,14p' Makefile
 
 # gds from the block's script; signoff's magic extraction, then its
 # parallel fingers folded into m-instances for the whole-oscillator benches
@@ -58,6 +60,18 @@ startup: layout
 
 pnoise-est: layout
 	$(call sim,pnoise)
+
+# the tune bench fits the model and prints it against the transistors; the
+# startup, pushing and cin benches give the file its start-up time, pushing
+# and pin capacitance
+model-check: layout
+	$(call sim,tune)
+	$(call sim,startup)
+	$(call sim,pushing)
+	$(call sim,cin)
+	$(PYTHON) -m meas.model $(call last_run,tune) --corner $(corner_name) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) \
+	  --model-check --startup $(call last_run,startup) --pushing $(call last_run,pushing) --cin $(call last_run,cin) \
+	  --source "make model-check on commit $$(git rev-parse --short HEAD), corner $(corner_name)$(if $(VDD), $(VDD) V)$(if $(TEMP), $(TEMP) C)"
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # tune as a command bench: benches/tune.sp run as one ngspice process a
 # band, TUNE_PROCS bands at a time (4 unless set), then meas.tune over
-# the four bands' records
+# the four bands' records and meas.model's fit to them
 set -uo pipefail
 deck=benches/tune.sp
 tau_ns=${1:?usage: benches/tune.sh TAU_NS}
@@ -45,4 +45,5 @@ for b in 0 1 2 3; do
   grep -E '^bank_vmax_v *=' "$dir/band$b/run.log" | sed 's/ *from=.*//'
   mv "$dir/band$b"/tune_b*.dat "$dir/"
 done
-exec python3 -m meas.tune "$dir" --tau-ns "$tau_ns"
+python3 -m meas.tune "$dir" --tau-ns "$tau_ns" || exit 1
+exec python3 -m meas.model "$dir" --corner "$SIGNOFF_CORNER" --vdd "$SIGNOFF_VDD"

@@ -8,7 +8,8 @@ Reads DIR/tune_b{B}_v{V}.dat (time, v(outp), v(outn)) for band codes B = 0..3
 off-grid point fails. Each point's frequency is taken only once settled
 (meas.core: three 20-cycle windows spaced max(tau, 20 cycles), agreement and
 projected drift within 1e-4); amplitude per side is half the peak-to-peak of
-v(outp) and of v(outn) over the last window.
+v(outp) and of v(outn) over the last window. The frequencies go to
+DIR/tune_table.csv (band, vctrl_v, f_hz) for the model's fit (meas.model).
 
 Fails on a band whose frequency does not fall strictly at every grid step
 from 0.30 to 1.40 V. Figures:
@@ -108,6 +109,12 @@ def measure(d, tau):
         cli.table(lines + [""])
     if failures:
         raise MeasError("\n".join(failures))
+    # the model's fit (meas.model) reads the sweep from here
+    with open(d / "tune_table.csv", "w") as out:
+        out.write("band,vctrl_v,f_hz\n")
+        for b in BANDS:
+            for v, f in zip(GRID, f_by_band[b]):
+                out.write(f"{b},{v:.2f},{f:.6f}\n")
 
     f_low, f_high, overlap = coverage(f_by_band, volts)
     amp_min = min(p.amp for p in points.values())
