@@ -1,0 +1,66 @@
+#!/usr/bin/env bash
+# controller bench around the model, once with each corner's committed
+# parameter set; prints failures and reset_unknown summed over the corners.
+# usage: benches/ctrl.sh (from the project's root; works in $SIGNOFF_DIR)
+set -uo pipefail
+
+root=$(pwd)
+run=${SIGNOFF_DIR:-build/ctrl}
+mkdir -p "$run" || exit 1
+cd "$run" || exit 1
+run=$(pwd)
+
+# corner supplies (specification)
+declare -A vdd=([tt]=1.80 [ss_cold]=1.71 [ss_hot]=1.71 [ff_cold]=1.89 [ff_hot]=1.89)
+corners="tt ss_cold ss_hot ff_cold ff_hot"
+
+for tool in iverilog vvp; do
+  command -v "$tool" >/dev/null || { echo "ctrl: $tool not found" >&2; exit 1; }
+done
+for f in rtl/alyon_ctrl.sv rtl/tb_alyon_ctrl.sv model/alyon_vco.sv; do
+  [ -f "$root/$f" ] || { echo "ctrl: $f missing" >&2; exit 1; }
+done
+
+failures=0
+unknown=0
+status=0
+for c in $corners; do
+  svh=alyon_vco_$c.svh
+  if [ ! -f "$root/model/$svh" ]; then
+    echo "ctrl: model/$svh missing" >&2
+    status=1
+    continue
+  fi
+  if ! iverilog -g2012 -o "tb_$c.vvp" -I "$root/model" \
+      -DVCO_PARAMS="\"$svh\"" -DVDD="${vdd[$c]}" -DCORNER="\"$c\"" \
+      "$root/rtl/tb_alyon_ctrl.sv" "$root/rtl/alyon_ctrl.sv" "$root/model/alyon_vco.sv" \
+      >"compile_$c.log" 2>&1; then
+    echo "ctrl: compile failed at $c" >&2
+    cat "compile_$c.log" >&2
+    status=1
+    continue
+  fi
+  vvp -n "tb_$c.vvp" >"sim_$c.log" 2>&1
+  rc=$?
+  grep '^FAIL' "sim_$c.log"
+  line=$(grep -E "^tb: corner $c, checks [0-9]+, failures [0-9]+, reset_unknown [0-9]+$" "sim_$c.log")
+  if [ $rc -ne 0 ] || [ -z "$line" ]; then
+    echo "ctrl: simulation failed at $c (exit $rc, no summary)" >&2
+    tail -n 20 "sim_$c.log" >&2
+    status=1
+    continue
+  fi
+  read -r n f u <<<"$(sed -E 's/.*checks ([0-9]+), failures ([0-9]+), reset_unknown ([0-9]+)/\1 \2 \3/' <<<"$line")"
+  if [ "$n" -eq 0 ]; then
+    echo "ctrl: no check ran at $c" >&2
+    status=1
+    continue
+  fi
+  echo "ctrl: $c: $n checks, $f failed, $u unknown after reset"
+  failures=$((failures + f))
+  unknown=$((unknown + u))
+done
+
+[ $status -eq 0 ] || exit $status
+echo "failures = $failures"
+echo "reset_unknown = $unknown"

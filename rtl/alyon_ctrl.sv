@@ -1,0 +1,78 @@
+`timescale 1ns/1ps
+// clk_ref is the pll's reference at 100 mhz: 2.4 ghz over an integer
+// divider of 24
+module alyon_ctrl #(
+  // worst start-up t90 8.52 ns (ss_hot) plus about 75 ns for the varactor
+  // gates (8-11 ns time constant) to bring the frequency within 1e-4:
+  // 84 ns, twice that is 168 ns; 20 cycles is 200 ns at 100 mhz
+  parameter int READY_CYCLES = 20
+) (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       en_req,
+  input  logic [1:0] band_req,
+  output logic       en,
+  output logic       b1,
+  output logic       b0,
+  output logic       ready
+);
+
+  localparam int CW = $clog2(READY_CYCLES + 1);
+
+  // two-flop synchronisers
+  logic       en_s1, en_s2;
+  logic [1:0] band_s1, band_s2;
+  // band stability stage
+  logic [1:0] band_s3;
+  logic [1:0] band;
+  logic [CW-1:0] cnt;
+
+  // a band request is taken once two successive synchronised samples agree,
+  // so a request shorter than one reference cycle, or the bits' skew on a
+  // two-bit change, never reaches b1 b0
+  logic band_chg;
+  assign band_chg = (band_s2 == band_s3) && (band_s3 != band);
+
+  // ready restarts on enable, disable and every band change
+  logic restart;
+  assign restart = !(en_s2 && en) || band_chg;
+
+  // released reset moves only the first synchroniser stages
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      en_s1   <= 1'b0;
+      en_s2   <= 1'b0;
+      en      <= 1'b0;
+      band_s1 <= 2'b00;
+      band_s2 <= 2'b00;
+      band_s3 <= 2'b00;
+      band    <= 2'b00;
+    end else begin
+      en_s1   <= en_req;
+      en_s2   <= en_s1;
+      en      <= en_s2;
+      band_s1 <= band_req;
+      band_s2 <= band_s1;
+      band_s3 <= band_s2;
+      if (band_chg) band <= band_s3;
+    end
+  end
+
+  // ready count
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      cnt   <= '0;
+      ready <= 1'b0;
+    end else if (restart) begin
+      cnt   <= '0;
+      ready <= 1'b0;
+    end else if (!ready) begin
+      cnt   <= cnt + 1'b1;
+      ready <= (cnt == CW'(READY_CYCLES - 1));
+    end
+  end
+
+  assign b1 = band[1];
+  assign b0 = band[0];
+
+endmodule
