@@ -45,5 +45,5 @@ for b in 0 1 2 3; do
   grep -E '^bank_vmax_v *=' "$dir/band$b/run.log" | sed 's/ *from=.*//'
   mv "$dir/band$b"/tune_b*.dat "$dir/"
 done
-python3 -m meas.tune "$dir" --tau-ns "$tau_ns" || exit 1
+python3 -m meas.tune "$dir" --tau-ns "$tau_ns" --table "$dir/sweep.csv" || exit 1
 exec python3 -m meas.model "$dir" --corner "$SIGNOFF_CORNER" --vdd "$SIGNOFF_VDD"

@@ -5,7 +5,7 @@ Usage:
   python3 -m meas.model DIR --corner C [--vdd V] [--temp T] --model-check
         [--startup DIR] [--pushing DIR] [--cin DIR] [--source TEXT]
 
-DIR holds tune_table.csv (band, vctrl_v, f_hz), written by meas.tune from the
+DIR holds sweep.csv (band, vctrl_v, f_hz), written by meas.tune from the
 tune bench's sweep. The model's tank is
 
     f = 1 / (2 pi sqrt(L C / 2)),   C(V, b) = C0_b + sum_k DC_bk / (1 + exp(-(V - VON_k) / W_k))
@@ -333,7 +333,7 @@ def _one(folder, name):
 
 
 def measure(d, vdd, committed, write=None, startup=None, pushing=None, cin=None, source=None):
-    table = read_table(d / "tune_table.csv")
+    table = read_table(d / "sweep.csv")
     p = fit(table)
     shipped = read_svh(committed)
     for n in ORDER:
@@ -400,7 +400,7 @@ def corner_conditions(name, limits=ROOT / "signoff" / "alyon.limits.toml"):
 def main(argv=None):
     def body(argv):
         ap = cli.parser("meas.model", __doc__)
-        ap.add_argument("dir", type=cli.directory, help="run folder with tune_table.csv")
+        ap.add_argument("dir", type=cli.directory, help="run folder with sweep.csv")
         ap.add_argument("--corner", required=True, help="corner name of the sweep")
         ap.add_argument("--vdd", type=cli.positive, help="the sweep's supply, V (default: the corner's)")
         ap.add_argument("--temp", type=float, help="the sweep's temperature, C (default: the corner's)")

@@ -1,6 +1,6 @@
 """Tuning curves: coverage, overlap, Kvco ratio and amplitude of the four bands.
 
-Usage: python3 -m meas.tune DIR --tau-ns T
+Usage: python3 -m meas.tune DIR --tau-ns T [--table FILE]
 
 Reads DIR/tune_b{B}_v{V}.dat (time, v(outp), v(outn)) for band codes B = 0..3
 (b1b0 as an integer, 0 the highest band) and every Vctrl of the grid 0.20 to
@@ -8,8 +8,8 @@ Reads DIR/tune_b{B}_v{V}.dat (time, v(outp), v(outn)) for band codes B = 0..3
 off-grid point fails. Each point's frequency is taken only once settled
 (meas.core: three 20-cycle windows spaced max(tau, 20 cycles), agreement and
 projected drift within 1e-4); amplitude per side is half the peak-to-peak of
-v(outp) and of v(outn) over the last window. The frequencies go to
-DIR/tune_table.csv (band, vctrl_v, f_hz) for the model's fit (meas.model).
+v(outp) and of v(outn) over the last window. With --table FILE the
+frequencies go to FILE (band, vctrl_v, f_hz) for the model's fit (meas.model).
 
 Fails on a band whose frequency does not fall strictly at every grid step
 from 0.30 to 1.40 V. Figures:
@@ -73,7 +73,7 @@ def coverage(f_by_band, volts):
     return float(allf.min()), float(allf.max()), float(overlap)
 
 
-def measure(d, tau):
+def measure(d, tau, table=None):
     files = cli.band_volt_files(d, "tune", {(b, v) for b in BANDS for v in GRID})
     points, errors = {}, []
     for key in sorted(files):
@@ -109,12 +109,12 @@ def measure(d, tau):
         cli.table(lines + [""])
     if failures:
         raise MeasError("\n".join(failures))
-    # the model's fit (meas.model) reads the sweep from here
-    with open(d / "tune_table.csv", "w") as out:
-        out.write("band,vctrl_v,f_hz\n")
-        for b in BANDS:
-            for v, f in zip(GRID, f_by_band[b]):
-                out.write(f"{b},{v:.2f},{f:.6f}\n")
+    if table:
+        with open(table, "w") as out:
+            out.write("band,vctrl_v,f_hz\n")
+            for b in BANDS:
+                for v, f in zip(GRID, f_by_band[b]):
+                    out.write(f"{b},{v:.2f},{f:.6f}\n")
 
     f_low, f_high, overlap = coverage(f_by_band, volts)
     amp_min = min(p.amp for p in points.values())
@@ -131,8 +131,9 @@ def main(argv=None):
         ap.add_argument("dir", type=cli.directory, help="run folder with tune_b{B}_v{V}.dat")
         ap.add_argument("--tau-ns", type=cli.positive, required=True,
                         help="slowest bias time constant of the design, ns")
+        ap.add_argument("--table", help="also write the frequencies here (band,vctrl_v,f_hz)")
         a = ap.parse_args(argv)
-        return measure(a.dir, a.tau_ns * 1e-9)
+        return measure(a.dir, a.tau_ns * 1e-9, a.table)
     return cli.run("meas.tune", body, argv)
 
 

@@ -74,7 +74,7 @@ def test_fit_recovers_known_parameters(known_table):
 
 
 def test_command_on_the_models_own_table(known_table, tmp_path):
-    write_table(tmp_path / "tune_table.csv", known_table)
+    write_table(tmp_path / "sweep.csv", known_table)
     rc, figs, out, err = run("meas.model", tmp_path, "--corner", "tt")
     assert rc == 0, err
     assert figs["model_err_pct"] < 0.001
@@ -92,7 +92,7 @@ def test_missing_band_fails(known_table, tmp_path):
     del t[2]
     with pytest.raises(MeasError, match=r"band 2 \(b1b0 10\) is missing"):
         m.fit(t)
-    write_table(tmp_path / "tune_table.csv", t)
+    write_table(tmp_path / "sweep.csv", t)
     rc, figs, out, err = run("meas.model", tmp_path, "--corner", "tt")
     assert rc != 0 and figs == {} and "band 2 (b1b0 10) is missing" in err
 
@@ -116,12 +116,21 @@ def test_too_few_points_fails(known_table):
 
 
 def test_table_that_does_not_parse_fails(tmp_path):
-    (tmp_path / "tune_table.csv").write_text("band,vctrl_v,f_hz\n0,0.30,2.7e9\n0,0.35\n")
+    (tmp_path / "sweep.csv").write_text("band,vctrl_v,f_hz\n0,0.30,2.7e9\n0,0.35\n")
     with pytest.raises(MeasError, match="not band,vctrl_v,f_hz"):
-        m.read_table(tmp_path / "tune_table.csv")
+        m.read_table(tmp_path / "sweep.csv")
 
 
 def test_committed_files_are_whole():
     for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
         p = m.read_svh(ROOT / "model" / f"alyon_vco_{corner}.svh")
         assert p["VDD0"] == pytest.approx(m.corner_conditions(corner)[0])
+
+
+def test_tune_writes_the_table_the_fit_reads(tmp_path):
+    rc, figs, out, err = run("meas.tune", ROOT / "tests" / "cases" / "tune", "--tau-ns", "2",
+                             "--table", tmp_path / "sweep.csv")
+    assert rc == 0, err
+    t = m.read_table(tmp_path / "sweep.csv")
+    m.check_table(t)
+    assert sorted(t) == [0, 1, 2, 3] and all(t[b][0].size == 26 for b in t)
