@@ -174,8 +174,10 @@ figure names the run that made it. "open" says what is missing.
        from 0.3 to 1.4 V, and fails on a missing or extra point. The
        model's check covers every sweep point (G1).
      - Bench tune. tests/test_meas.py (non-monotonic band, missing and
-       off-grid points). The model's check: not built: see
-       signoff/pending.
+       off-grid points). The model's check: the tune bench's post script
+       (meas.model), row ``model_freq`` on every sweep point;
+       tests/test_model.py (missing band, non-monotonic band, too few
+       points).
    * - F1
      - The top edge missed at ss_hot: f_high 2.531 GHz against 2.60
        (signoff run on commit 79affb9, schematic). Extraction lowers it
@@ -202,8 +204,8 @@ figure names the run that made it. "open" says what is missing.
        filter section and the pin's admittance.
      - Bench cin (prints cin_min_pf and cin_max_pf), stretch row
        ``vctrl_cin_max``.
-       Benches startup, pushing and duty. Model: not built: see
-       signoff/pending.
+       Benches startup, pushing and duty. The model states the pin's
+       capacitance (parameter C_IN_PF; datasheet, Model).
    * - F3
      - Standby current: with en = 0 the reference and the ladder leg keep
        drawing current, and nothing stated it.
@@ -263,9 +265,8 @@ figure names the run that made it. "open" says what is missing.
      - The figure is the worst error over every sweep point from 0.3 to
        1.4 V, fit points included. A project row holds each corner's
        committed parameter file to the same sweep.
-     - Locked row ``model_freq``, project row
-       ``model_committed_err_pct``: the model is not built: see
-       signoff/pending.
+     - Locked row ``model_freq``, project row ``model_committed_err``,
+       every corner, in the README's CI run.
    * - G2
      - A circuit fault planted in a drawn block's schematic changes nothing
        the benches simulate, since vco_core and var_net run from their
@@ -278,7 +279,9 @@ figure names the run that made it. "open" says what is missing.
        ``core_gneg_ss_hot``). [[fault]] core_mim_via_missing (layout
        script, fails lvs; signoff/vco_core.toml). Both caught in the
        README's CI run.
-       The model's and the logic's slips: not built: see signoff/pending.
+       [[fault]] bank_bit0_size (band_bank, row ``coverage_overlap_tt``,
+       the sweep at tt alone) and ctrl_ready_early (rtl, row
+       ``ctrl_bench``).
    * - G3
      - A real filter on vctrl in the tune sweep would set each point's
        settling, several times a point's run.
@@ -286,16 +289,17 @@ figure names the run that made it. "open" says what is missing.
      - tune holds vctrl stiff, as the locked loop's filter capacitor does.
        startup, pushing and duty take the filter section. tune runs one
        process a band. A fault that reruns the sweep stays at one corner.
-     - Benches tune, startup, pushing and duty. No fault reruns the sweep
-       yet.
+     - Benches tune, startup, pushing and duty. The one fault that reruns
+       the sweep, bank_bit0_size, runs it at tt alone.
    * - G4
      - The controller's ready count was checked at one corner only, so a
        count too short at another corner would pass.
      - blocking
      - Its bench runs around every corner's committed model parameters,
        with start-up from the startup bench at each corner.
-     - Row ``ctrl_bench``: the controller and the model are not built: see
-       signoff/pending.
+     - Row ``ctrl_bench``: bench ctrl runs the controller around each
+       corner's committed parameter file and holds ready to that corner's
+       T_START_NS plus 75 ns.
    * - G5
      - The work orders' wording could be read two ways: which points the
        model is checked on, a row that "may" exist, a target inside a
@@ -304,4 +308,5 @@ figure names the run that made it. "open" says what is missing.
      - Wording fixed in the work orders. The model is checked on every
        sweep point (G1); the pin capacitance target is a stretch row
        (``vctrl_cin_max``).
-     - None needed (wording). Model rows: not built: see signoff/pending.
+     - None needed (wording). Model rows ``model_freq``,
+       ``model_committed_err`` and ``model_kvco_ratio``.

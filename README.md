@@ -33,6 +33,11 @@ doc/layout_vco_core.png and doc/layout_var_net.png) and every bench runs
 them from their extraction; tail_mirror, band_bank and clk_buf are
 schematic.
 One block a file in spice/; benches in benches/; measurement code in meas/.
+model/alyon_vco.sv is the real-number SystemVerilog model with the top
+cell's ports and one committed parameter file a corner; rtl/alyon_ctrl.sv
+is the controller on the PLL's 100 MHz reference (synchronised enable and
+band requests, ready 200 ns after either), taken through OpenROAD by
+flow/. The datasheet (doc/datasheet.md) is the reference manual.
 
 ## Results
 
@@ -117,13 +122,22 @@ to 1.5 V (26 points a band) and the coverage and Kvco-ratio figures;
     make test
 
 runs the measurement code's tests, the lock check and the whole sign-off
-run (what CI runs). `make startup` and `make pnoise-est` take the same
-CORNER, VDD and TEMP options.
+run (what CI runs). These take the same CORNER, VDD and TEMP options:
+
+    make model-check CORNER=ss VDD=1.71 TEMP=-20   # fits the model at that corner, writes model/alyon_vco_ss_cold.svh
+    make pnoise-est                                # phase noise at 1 MHz, a Leeson estimate from .noise
+    make startup                                   # enable to 90% of final amplitude
+
+`make model-check` runs the tune, startup, pushing and cin benches, prints
+the fitted parameters and the model against the transistors point by
+point, and writes the corner's parameter file (datasheet, Model).
 
 Tools the project needs: ngspice (45), Magic (draws vco_core and var_net
 from layout/*.tcl into build/layout and extracts them), netgen (LVS, run
-by signoff), Python 3 with numpy (and pytest for `make test`), GNU make,
-and `signoff`, the project's sign-off tool, which
+by signoff), Icarus Verilog (the model and the controller's bench),
+Yosys and OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (the
+controller's flow), Python 3 with numpy (and pytest for `make test`), GNU
+make, and `signoff`, the project's sign-off tool, which
 supplies the kit's models at each corner, runs every bench at every corner
 and judges each row. Its last line is the verdict: only **SIGNOFF PASS** is
 signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.

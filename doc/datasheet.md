@@ -1,88 +1,554 @@
 # alyon-tank datasheet
 
-Status: vco_core and var_net are drawn in Magic, checked (DRC, LVS with
-netgen) and simulated from their extraction with every capacitor;
-tail_mirror, band_bank and clk_buf are schematic, and the inductor is an
-ideal 2 nH with Q 12. Figures come from the sign-off run named in the
-README's results table; rows not met stand in signoff/pending.
+A 2.2-2.6 GHz LC voltage-controlled oscillator IP on SKY130 for the clock
+PLL of an inference accelerator: four bands from two band bits, and within
+each band one high-impedance control pin whose tuning gain Kvco stays
+within a factor of 2.2 at every corner. Supply 1.71-1.89 V, -20 to 100 C,
+no trim: every figure is untrimmed.
+
+Status: vco_core and var_net are drawn in Magic and every figure below was
+simulated with them extracted (capacitance only); tail_mirror, band_bank
+and clk_buf are schematic, and the inductor is a lumped 2 nH with Q 12.
+Unless a figure names another run, it comes from the clean-clone CI run
+of commit 3c6277e (`.ci/run`, 2026-12-24; verdict SIGNOFF OPEN, 2163 s and
+272.8 CPU-minutes on 8 cores). Its figures equal, to the last digit, those
+of the run of commit 1e41cb3 in the README (3c6277e changed comments
+only); the README also gives the same rows on the all-schematic netlist.
+Rows not met or not built stand in signoff/pending.
 
 ## What it is
-A complementary cross-coupled LC VCO, 2.2-2.6 GHz in four bands, with a
-single-terminal linearized varactor network after the thesis "A Study on
-High-Functionality High-Frequency Voltage-Controlled Oscillators for
-Wireless Communications", chapter 3 (in Japanese; cited by its English
-title "High Frequency and High Performance Voltage Controlled Oscillator
-for Wireless Communications").
+A complementary cross-coupled LC VCO with a single-terminal linearized
+varactor network, after the doctoral thesis "High Frequency and High
+Performance Voltage Controlled Oscillator for Wireless Communications"
+(Waseda University, 2008; in Japanese, its Japanese title in translation
+"A Study on High-Functionality High-Frequency Voltage-Controlled
+Oscillators for Wireless Communications"), chapter 3, "Linearization of a
+VCO IC in SiGe BiCMOS", section 3-4-2. Parallel varactor segments meet
+the one control voltage at staggered offsets, so that their C(V) slopes
+add into a nearly straight sum. Here four inversion-mode nfet_01v8_lvt
+segments turn on at the taps of a ground-referred resistor ladder.
+Frequency falls as Vctrl rises.
 
-## What changed from the source technique, and why
-- Supply 1.8 V instead of 4 V: no room for a chain of pMOS level shifters,
-  so the segment offsets come from a ground-referred res_high_po ladder
-  carrying a mirrored copy of the reference current (1.0 mA, x20).
-- Junction varactors become four inversion-mode nfet_01v8_lvt segments in
-  isolated p-wells over deep n-well, source, drain and well on their tap;
-  gates biased from vctrl through res_high_po and AC-coupled to the tank
-  through cap_mim_m3_1.
-- The lowest segment sits on tap 0 (vss) and is the largest: in this kit
-  an off segment's C(V) falls into accumulation below about -0.6 to -0.8 V
-  of V_GB, and only a large segment turning on at the bottom of the range
-  keeps dC/dVctrl positive at low Vctrl (design review R1, second review
-  case 3).
-- The core's PMOS pair is AC-coupled and biased at 0.4 of the tank's
-  common mode, so the tail keeps its headroom at 1.71 V and -20 C.
+## Block diagram
+
+```
+              vdd
+               |
+   iref --> [tail_mirror] --en      (50 uA sink in; I_tail 4.5 mA, I_lad 1.0 mA out)
+              |tail    |ltop
+              v        v
+         [vco_core]  [var_net] <-- vctrl (gates via res_high_po, no DC current)
+          outp/outn ==== outp/outn ==== [band_bank] <-- b0 b1
+              |                 |
+           L 2 nH, Q 12 (lumped, between outp and outn)
+              |                 |
+          [clk_buf] --en--> clk_p, clk_n  (each into 2 x sky130_fd_sc_hd__clkinv_4)
+```
+
+Top cell `alyon_vco`, ports `vdd vss vctrl iref en b0 b1 clk_p clk_n`.
+
+| block | function | drawn |
+|---|---|---|
+| vco_core | nfet_01v8_lvt and pfet_01v8 cross-coupled pairs; PMOS gates AC-coupled, biased at 0.4 of the tank common mode | yes |
+| var_net | four varactor segments, each pair in its own isolated p-well over deep n-well; res_high_po ladder with bypassed taps | yes |
+| tail_mirror | PMOS mirror from iref: tail leg (switched by en), ladder leg (always on, gate filtered) | no |
+| band_bank | 2-bit binary cap_mim_m3_1 bank switched by nfet_01v8 | no |
+| clk_buf | two channels: MIM coupling, self-biased inverter, three tapered inverters | no |
 
 ## Pins
+
 | pin | function |
 |---|---|
 | vdd, vss | supply 1.71-1.89 V |
-| vctrl | control, 0.2-1.5 V; no DC current (gates through res_high_po) |
-| iref | reference input: a 50 uA sink to vss, the same at every corner (an input requirement); the pin sits a pfet Vsg below vdd, 0.44 V at ss_cold, 0.61 V at tt (operating point of tail_mirror alone, scratch run of 2026-12-23), so the sink must comply down to 0.4 V |
-| en | CMOS level; 0 stops the tail and the buffers, holds clk_p and clk_n low; the reference and the ladder leg stay on |
-| b1, b0 | band code, CMOS levels; 00 highest band, 11 lowest |
+| vctrl | control, 0.2-1.5 V; frequency specified over 0.3-1.4 V, Kvco over 0.5-1.2 V; reaches only MOS gates, through res_high_po (below) |
+| iref | reference input: a 50 uA sink to vss, the same at every corner (an input requirement); the pin sits a pfet Vsg below vdd, 0.44 V at ss_cold and 0.61 V at tt (operating point of tail_mirror alone, scratch run of 2026-12-23), so the sink must comply down to 0.4 V |
+| en | CMOS level; 0 stops the tail and the buffers and holds clk_p and clk_n low; the reference and the ladder leg stay on |
+| b1, b0 | band code, CMOS levels; 00 the highest band, 11 the lowest |
 | clk_p, clk_n | clock outputs, each into 2 x sky130_fd_sc_hd__clkinv_4 and 20 fF |
 
-## Control pin
-vctrl drives only the varactor gates, through res_high_po, and draws no DC
-current. Its small-signal admittance is that of a capacitance with a small
-conductance: bench cin prints the capacitance at 1 MHz, least and greatest
-over Vctrl 0.3 to 1.4 V in bands 00 and 11 (cin.cin_min_pf, cin.cin_max_pf,
-in the README's results table). The loop filter sees it in parallel with
-its last capacitor. The benches startup, duty and pushing drive vctrl
-through that last section, r3 = 500 ohm and c3 = 20 pF from an ideal
-source; the tune sweep holds vctrl stiff, as the locked loop's filter
-capacitor does.
+**vctrl.** No DC path: the pin reaches the eight varactor gates only,
+each through a res_high_po gate resistor; no bench prints its DC current.
+Its small-signal admittance (bench cin: .ac at the operating point with
+the tank not oscillating, bands 00 and 11, which agree within 0.0001 pF)
+is a capacitance with a small series resistance. Capacitance at 100 kHz,
+1 MHz and 10 MHz, conductance G at 1 MHz, and the series resistance
+R_s = G / (G^2 + (2 pi f C)^2) at 1 MHz:
 
-## Supply current
-Enabled: about 4.5 mA of tail current, 1.0 mA in the ladder, the reference
-and the clock buffers (row supply_current, tt). With en = 0 the tail and
-buffers stop; the reference (50 uA in, 0.2 mA copies) and the ladder leg
-(1.0 mA) stay on so the taps need no precharge: bench idd prints that
-standby current (idd.idd_off_ma, in the README's results table).
+| corner | Vctrl V | C 100 kHz pF | C 1 MHz pF | C 10 MHz pF | G 1 MHz uS | R_s 1 MHz ohm |
+|---|---|---|---|---|---|---|
+| tt | 0.3 | 19.53 | 19.49 | 16.55 | 5.16 | 343 |
+| tt | 0.5 | 21.02 | 20.98 | 17.43 | 5.95 | 342 |
+| tt | 0.8 | 22.56 | 22.50 | 18.18 | 6.90 | 344 |
+| tt | 1.1 | 24.11 | 24.04 | 18.87 | 7.91 | 346 |
+| tt | 1.4 | 25.63 | 25.55 | 19.37 | 9.11 | 352 |
+| ss_cold | 0.3 | 20.63 | 20.58 | 16.54 | 6.42 | 383 |
+| ss_cold | 0.5 | 22.16 | 22.09 | 17.36 | 7.27 | 376 |
+| ss_cold | 0.8 | 23.82 | 23.74 | 18.00 | 8.46 | 379 |
+| ss_cold | 1.1 | 24.94 | 24.85 | 18.39 | 9.30 | 380 |
+| ss_cold | 1.4 | 26.86 | 26.74 | 18.91 | 10.93 | 386 |
+| ss_hot | 0.3 | 21.65 | 21.58 | 16.67 | 7.40 | 401 |
+| ss_hot | 0.5 | 22.64 | 22.57 | 17.12 | 8.03 | 398 |
+| ss_hot | 0.8 | 23.88 | 23.79 | 17.53 | 8.98 | 400 |
+| ss_hot | 1.1 | 25.09 | 24.99 | 17.91 | 9.94 | 402 |
+| ss_hot | 1.4 | 26.56 | 26.44 | 18.25 | 11.26 | 406 |
+| ff_cold | 0.3 | 17.70 | 17.68 | 15.98 | 3.60 | 291 |
+| ff_cold | 0.5 | 19.62 | 19.60 | 17.35 | 4.42 | 291 |
+| ff_cold | 0.8 | 21.41 | 21.38 | 18.47 | 5.31 | 294 |
+| ff_cold | 1.1 | 23.41 | 23.36 | 19.60 | 6.41 | 297 |
+| ff_cold | 1.4 | 24.63 | 24.57 | 20.12 | 7.23 | 303 |
+| ff_hot | 0.3 | 18.70 | 18.68 | 16.51 | 4.24 | 307 |
+| ff_hot | 0.5 | 20.01 | 19.98 | 17.36 | 4.86 | 308 |
+| ff_hot | 0.8 | 21.65 | 21.61 | 18.33 | 5.72 | 310 |
+| ff_hot | 1.1 | 23.32 | 23.27 | 19.19 | 6.72 | 314 |
+| ff_hot | 1.4 | 24.38 | 24.32 | 19.62 | 7.46 | 319 |
+
+At 1 MHz over Vctrl 0.3-1.4 V the pin holds 17.7 pF (ff_cold, 0.3 V) to
+26.7 pF (ss_cold, 1.4 V), and 19.5 to 25.5 pF at tt; at 10 MHz, 16.0 to
+20.1 pF, as the gate resistors isolate the gates. The stretch target of
+15 pF is missed (signoff/pending). The capacitance with the tank
+oscillating (large-signal) was not measured. Every point, at 0.05 V
+steps:
+
+![vctrl pin admittance at 1 MHz, CI run of commit 3c6277e](vctrl_pin.png)
+
+**Supply current.** Enabled: 7.18 mA at 1.8 V, 27 C, tt, band 00 (7.11,
+7.05 and 7.00 mA in bands 01, 10 and 11; bench idd): about 4.5 mA of
+tail current, 1.0 mA in the ladder, 0.45 mA in the reference and its
+copies, and the rest in the clock buffers and the enable and band
+drivers (no bench splits it). With en = 0 the tail and buffers stop; the
+reference (50 uA in, two 0.2 mA copies) and the ladder leg (1.0 mA) stay
+on, so the taps need no precharge: 1.45 mA (bench idd, idd_off_ma, tt).
+No row bounds the standby current.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.71-1.89 V |
+| temperature | -20 to 100 C |
+| reference | 50 uA sink at iref, complying down to 0.4 V |
+| control | vctrl 0.2-1.5 V from the loop filter; coverage 0.3-1.4 V; Kvco 0.5-1.2 V |
+| inductor | 2 nH differential, series R 2.51 ohm (Q 12 at 2.4 GHz), between outp and outn |
+| clock load | per output 2 x sky130_fd_sc_hd__clkinv_4 and 20 fF of wire |
+| undrawn joins | 30 fF on each tank node, 20 fF on tail (estimates in the top cell) |
+| logic inputs | en, b0, b1 from kit cells (sky130_fd_sc_hd__inv_1 in every bench) |
+
+Corners of every row unless a row names fewer:
+
+| corner | process | supply | temp | res, cap |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.71 V | -20 C | high |
+| ss_hot | ss | 1.71 V | 100 C | high |
+| ff_cold | ff | 1.89 V | -20 C | low |
+| ff_hot | ff | 1.89 V | 100 C | low |
+
+Four crossings outside these corners (slow and cold at 1.89 V, fast and
+hot at 1.71 V, and passives against transistors) ran each block's
+shortest bench once, outside CI, on commit fd167cd: every row met, and
+the tune sweep at the two crossings it ran (ss_cold_hv, ff_hot_lv) gave
+f_low 2.026 and 2.168 GHz, f_high 2.675 and 2.806 GHz, overlap 28.4 and
+46.9 MHz, Kvco ratio 1.316 and 1.896 (the document "Crossings outside the
+specification's corners"). Not run at the crossings: pushing, pnoise, cin,
+and the tune sweep at the other two.
+
+## Figures per corner
+
+Source: "extracted" is vco_core and var_net from their extraction with
+tail_mirror, band_bank and clk_buf from their schematics (signoff names
+such a netlist "schematic" in its table, for its schematic blocks); cv
+simulates the extracted var_net alone. Each row is the worst over the
+bands and points its bench runs at that corner.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|---|---|
+| coverage, low edge: f_low GHz, Vctrl 0.3-1.4 V | at most 2.20 | 2.0856 | 2.0255 | 2.0260 | 2.1535 | 2.1668 | extracted | met |
+| coverage, high edge: f_high GHz | at least 2.60 | 2.7309 | 2.6911 | 2.6666 | 2.7921 | 2.8000 | extracted | met |
+| least overlap of adjacent bands, MHz | at least 0 | 45.4 | 37.4 | 11.5 | 69.2 | 44.4 | extracted | met |
+| Kvco max/min over 0.5-1.2 V, worst band | at most 2.2 | 1.278 | 1.296 | 1.246 | 1.849 | 1.744 | extracted | met |
+| start-up, enable to 90% amplitude, ns (bands 00, 11 at 0.3, 1.4 V) | at most 100 | 6.70 | 8.39 | 8.52 | 5.69 | 6.17 | extracted | met |
+| buffer duty cycle at 2.4 GHz, % | 45 to 55 | 49.65 | 49.81 | 49.07 | 50.19 | 49.79 | extracted | met |
+| duty cycle, 10 fixed-seed mismatch samples, % | 45 to 55 | 48.86 to 50.60 | | | | | extracted | met |
+| pushing \|df/dVDD\| at Vctrl 0.8 V, worst band, MHz/V | at most 60 | 16.7 | 42.3 | 17.4 | 18.3 | 0.3 | extracted | met |
+| supply current, mA | at most 9 | 7.18 | | | | | extracted | met |
+| model frequency against the transistors, % | at most 1.0 | | | | | | model | not built |
+| Kvco max/min, typical (stretch) | at most 1.6 | 1.278 | | | | | extracted | met |
+| phase noise at 1 MHz from 2.4 GHz, dBc/Hz, estimate (stretch) | at most -115 | -111.3 | -112.7 | -112.2 | -110.5 | -109.4 | extracted, estimate | missed |
+| least dC/dVctrl over 0.2-1.5 V, fF/V (review R1) | above 0 | 239.6 | 15.2 | 342.4 | 113.2 | 140.4 | var_net extracted | met |
+| tail Vsd while oscillating, V (review R3) | at least 0.2 | | 0.357 | | | | extracted | met |
+| least tank amplitude per side, V (review R5) | at least 0.3 | 0.602 | 0.605 | 0.559 | 0.622 | 0.542 | extracted | met |
+| core net negative conductance, mS (review R6) | at least 13.5 | | | 15.23 | | 14.93 | extracted | met |
+| highest band-switch node voltage, V (second review, case 1) | at most 1.95 | 1.820 | 1.732 | 1.735 | 1.904 | 1.905 | extracted | met |
+| vctrl pin capacitance at 1 MHz, greatest, pF (stretch) | at most 15 | 25.5 | 26.7 | 26.4 | 24.6 | 24.3 | extracted | missed |
+
+The controller's rows (its bench around the model, its reset test, its
+flow's routing and slack) are not built; signoff/pending holds them with
+the model row.
+
+Start-up per run (t90 ns; band 00 at 0.3 and 1.4 V, band 11 at 0.3 and
+1.4 V): tt 3.87, 4.44, 5.91, 6.70; ss_cold 5.18, 5.89, 7.66, 8.39; ss_hot
+4.68, 5.42, 7.67, 8.52; ff_cold 3.23, 3.85, 5.01, 5.69; ff_hot 3.22,
+3.88, 5.40, 6.17. vctrl comes through the loop filter's last section
+(500 ohm, 20 pF), and en from a kit inverter.
+
+Pushing per band (MHz/V, bands 00, 01, 10, 11): tt 16.7, 13.5, 11.0, 8.7;
+ss_cold 42.3, 30.0, 22.8, 17.2; ss_hot 17.4, 13.3, 10.7, 8.5; ff_cold
+18.3, 13.9, 10.8, 8.3; ff_hot 0.1, 0.1, 0.0, 0.3.
+
+## Tuning per band
+
+Frequency in GHz at Vctrl 0.3 / 0.5 / 1.2 / 1.4 V (tune bench, settled
+points on a 50 mV grid):
+
+| band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 00 | 2.731 / 2.682 / 2.509 / 2.474 | 2.691 / 2.649 / 2.479 / 2.435 | 2.667 / 2.631 / 2.484 / 2.445 | 2.792 / 2.728 / 2.540 / 2.516 | 2.800 / 2.743 / 2.572 / 2.549 |
+| 01 | 2.535 / 2.495 / 2.352 / 2.323 | 2.484 / 2.449 / 2.310 / 2.274 | 2.459 / 2.430 / 2.311 / 2.279 | 2.609 / 2.556 / 2.397 / 2.377 | 2.610 / 2.563 / 2.420 / 2.401 |
+| 10 | 2.374 / 2.340 / 2.219 / 2.195 | 2.316 / 2.286 / 2.171 / 2.139 | 2.292 / 2.268 / 2.169 / 2.142 | 2.454 / 2.408 / 2.273 / 2.256 | 2.451 / 2.412 / 2.291 / 2.275 |
+| 11 | 2.240 / 2.210 / 2.107 / 2.086 | 2.177 / 2.151 / 2.053 / 2.025 | 2.153 / 2.133 / 2.049 / 2.026 | 2.325 / 2.286 / 2.168 / 2.153 | 2.319 / 2.285 / 2.181 / 2.167 |
+
+|Kvco| in MHz/V, least and greatest over the 14 intervals of 50 mV in
+0.5-1.2 V, and their ratio (the tune post's tables):
+
+| band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 00 | 218.0-278.5 (1.28) | 225.0-272.3 (1.21) | 199.0-222.1 (1.12) | 188.4-348.3 (1.85) | 165.0-287.9 (1.74) |
+| 01 | 184.0-227.5 (1.24) | 180.6-221.0 (1.22) | 159.3-184.1 (1.16) | 160.0-288.4 (1.80) | 138.1-236.4 (1.71) |
+| 10 | 157.6-189.9 (1.20) | 147.7-184.0 (1.25) | 130.3-156.0 (1.20) | 137.7-242.7 (1.76) | 117.4-197.7 (1.68) |
+| 11 | 137.8-162.1 (1.18) | 122.0-158.0 (1.30) | 108.3-134.9 (1.25) | 120.7-209.0 (1.73) | 101.7-168.8 (1.66) |
+
+At the fast corners |Kvco| peaks near 0.5 V (segment 0 alone) and falls
+towards 1.2 V; at ss_hot it is flattest. Outside the window it falls:
+over 0.3-1.4 V the least |Kvco| is 49.5 MHz/V (ff_cold, 1.35-1.40 V).
+
+![Tuning curves, CI run of commit 3c6277e](tuning.png)
+
+![Kvco, CI run of commit 3c6277e](kvco.png)
+
+## Joining a charge-pump PLL
+
+The IP is meant to sit behind a charge pump and a lag-lead-lag filter
+whose last section is R3 into C3 at vctrl. What the loop must take, from
+the run above:
+
+- **Kvco range.** Over 0.5-1.2 V, |Kvco| spans 101.7 MHz/V (band 11,
+  ff_hot) to 348.3 MHz/V (band 00, ff_cold), a factor of 3.4 over bands
+  and corners; within one band over the corners a factor of 2.05 to 2.11
+  (band 00 165.0-348.3, band 11 101.7-209.0); within one band at one
+  corner at most 1.85. The loop gain follows Kvco: sized at the geometric
+  middle, it moves by up to 1.84 times either way, or by up to 1.45
+  times either way if the pump current is set per band code.
+- **Lock window.** Adjacent bands overlap over 0.3-1.4 V by at least
+  11.5 MHz (ss_hot) but not over 0.5-1.2 V: there the bands leave gaps of
+  up to 53.9 MHz at ss_hot (f(band k+1, 0.5 V) below f(band k, 1.2 V) at
+  four of the five corners; ff_cold alone overlaps, by 11.1 MHz or more).
+  Some frequencies therefore lock only with Vctrl in 0.3-0.5 or 1.2-1.4
+  V, where |Kvco| falls to 49.5 MHz/V; over 0.3-1.4 V the loop must take
+  49.5 to 350.0 MHz/V. The band search should pick the band that puts
+  Vctrl nearest the middle of its range.
+- **Loading of vctrl.** The pin is 17.7 to 26.7 pF at 1 MHz over the
+  corners and over Vctrl 0.3-1.4 V (table under Pins), in parallel with
+  C3, so the third pole sits at 1/(2 pi R3 (C3 + C_pin)), not at
+  1/(2 pi R3 C3), and moves with Vctrl: by 6.1 pF from 0.3 to 1.4 V at
+  tt. With the benches' section, R3 = 500 ohm and C3 = 20 pF, the pole
+  falls from 15.9 MHz to between 8.4 MHz (17.7 pF) and 6.8 MHz
+  (26.7 pF). Size C3 with the pin included, or make C3 large against
+  27 pF. Near the pole the pin holds less (16.0 to 20.1 pF at 10 MHz),
+  so the 1 MHz figure is the conservative one.
+- **No DC current.** The pin reaches only MOS gates, through res_high_po,
+  so it adds no DC load to the charge pump; no bench measures its DC
+  current (gate leakage).
+- **Settling of vctrl.** With vctrl through the filter's last section,
+  vctrl and the varactor gates settle with a time constant of about
+  27 ns after the oscillation starts (the enable step kicks vctrl
+  through the varactors; failure notes, "Benches with the loop
+  filter").
+- **Supply.** Pushing at Vctrl 0.8 V is at most 42.3 MHz/V (ss_cold,
+  band 00): supply ripple moves the free-running frequency by up to that
+  much, and the loop corrects it only inside its bandwidth.
+- **Noise of the control path.** The phase-noise estimate below holds
+  vctrl stiff; the filter's own noise through Kvco is the PLL's to add.
+
+## Phase noise (estimate)
+
+Not simulated as phase noise: an estimate at 1 MHz offset, band 01 at
+Vctrl 0.8 V (bench pnoise). The tank term is Leeson's with the amplitude
+from a transient, an assumed noise factor F = 2 and the inductor's Q of
+12 as the tank's (the other losses are not counted, so it is
+optimistic); the gate and tap terms are FM from the .noise density at
+each varactor gate and ladder tap times Kvco, each bounded from above by
+the largest segment's or tap's. Per corner, dBc/Hz:
+
+| term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| f0, GHz | 2.431 | 2.387 | 2.382 | 2.479 | 2.495 |
+| Kvco at 0.8 V, MHz/V | 199.0 | 184.6 | 163.8 | 225.6 | 219.0 |
+| tank (Leeson) | -131.6 | -132.8 | -130.7 | -132.2 | -129.3 |
+| varactor gates (FM) | -114.7 | -115.8 | -115.0 | -114.6 | -113.2 |
+| ladder taps (FM) | -114.0 | -115.8 | -115.7 | -112.7 | -111.9 |
+| sum | -111.3 | -112.7 | -112.2 | -110.5 | -109.4 |
+
+The stretch target of -115 dBc/Hz is missed by 5.6 dB at ff_hot; the tap
+and gate terms, not the tank, set it (signoff/pending).
+
+## Start-up
+
+Band 11 at Vctrl 1.4 V, the slowest run at tt and at ss_hot, the slowest
+corner:
+
+![Start-up, CI run of commit 3c6277e](startup.png)
+
+## What changed from the source technique, and why
+The source (chapter 3 of the thesis) builds the resonator from four pn
+junction varactors in parallel, their cathodes fed from the control pin
+through a chain of diode-connected pMOS level shifts, each shifting by
+one threshold (about 0.78 V), on a 3.0 V SiGe BiCMOS supply (4.0 V for
+the wideband version of chapter 4, which reuses the level shifts). It
+reports Kvco from 224 to 341 MHz/V (max/min 1.5) over 5.45-5.95 GHz and
+-116 dBc/Hz at 1 MHz (section 3-6).
+
+- **Supply 1.8 V.** A chain of threshold-sized level shifts needs about
+  3 V of control range. The offsets come instead from a ground-referred
+  res_high_po ladder carrying a mirrored copy of the reference current
+  (1.0 mA); every tap stays below 0.9 V (0.89 V at ss_hot for the top
+  one), so the mirror's ladder leg keeps its headroom at 1.71 V.
+- **MOS segments in isolated p-wells.** Junction varactors become four
+  inversion-mode nfet_01v8_lvt segments, each pair in its own isolated
+  p-well over deep n-well with source, drain and well on its tap, so
+  that a segment turns on where Vctrl exceeds its tap by one threshold.
+  The gates are fed from vctrl through res_high_po (no DC current) and
+  coupled to the tank through cap_mim_m3_1; each tap is bypassed by
+  cap_mim_m3_1.
+- **Taps and weights.** The source's segments are alike and evenly
+  staggered. Here segment 0 sits on vss (tap 0) and is the largest
+  (100 units, coupled at 0.78 of its Cox), segments 1 and 2 are small (4
+  and 5 units) and segment 3 is 54 units, on taps of 0.44, 0.54 and
+  0.76 V at tt. In this kit an off segment's C(V) falls into accumulation
+  below about -0.6 to -0.8 V of V_GB, and only a large segment turning
+  on at the bottom of the range keeps dC/dVctrl positive at low Vctrl
+  (design review R1, second review case 3); the weights were searched
+  for coverage at the corners (failure notes, "Coverage: the top edge
+  missed at ss_hot", attempt 3). The plan's rule that every off segment
+  stay 0.2 V above flat band is withdrawn.
+- **Core.** CMOS cross-coupled pairs instead of SiGe HBTs; the PMOS pair
+  is AC-coupled and biased at 0.4 of the tank's common mode, so the tail
+  keeps its headroom at 1.71 V and -20 C (review R3; failure notes,
+  "vco_core: PMOS gate bias at half the common mode"). The core runs at
+  4.5 mA with narrower pairs, which puts less fixed capacitance on the
+  tank at the same start-up conductance (failure notes, "Coverage",
+  attempt 2).
+- **Band bank.** Two bits of binary MIM steps, which the source's
+  single-band resonator does not have; each off node takes its tank
+  node's DC through a resistor across its MIM, so it follows the common
+  mode with no settling and keeps the switch under the kit's 1.95 V
+  (second review, case 1; failure notes, "Frequency settling"). Switches
+  136 and 272 um, trimmed for coverage after extraction.
+- **Coupling MIMs turned over.** The top plate sits on the tank, the
+  bottom plate on the gate, so the bottom plate's substrate capacitance
+  loads the gate divider instead of the tank (failure notes, "Coverage
+  after extraction").
+- **Ladder at 1.0 mA, always on.** 1.0 mA through a fifth of the
+  resistance (five equal units in parallel a step, so the tap ratios
+  hold) instead of 0.2 mA, so the taps settle in a few ns instead of
+  about 55 ns (failure notes, "Frequency settling"); the ladder leg has its own mirror leg, gate
+  filtered (about 90 kHz), and stays on with en = 0, so the taps need no
+  precharge (review R7).
+- **Tail mirror.** The 50 uA reference is copied x4 into an 8-unit
+  reference so the tail gate settles in about 5 ns; the tail is 184 units
+  (4.5 mA) with a 600 um enable switch in its drain, doubled to hold
+  pushing at ss_cold (79 to 42.3 MHz/V); a driven dummy on the tail gate
+  cancels the enable kick (failure notes, "tail_mirror").
+- **Clock buffer.** Four inverter stages of one p/n ratio with en in the
+  first stage's footer, in place of a nand2 enable gate that skewed the
+  duty to 55-61% (failure notes, "clk_buf").
+- **Inductor.** A lumped 2 nH, Q 12 model outside the drawn core, as the
+  specification sets, in place of the source's spiral.
+
+## Settling
+The frequency is taken only once settled (three 20-cycle windows spaced
+by the slowest bias time constant, agreeing within 1e-4 with the
+projected drift within 1e-4). The slowest node that moves when the
+oscillation starts is a varactor gate: R_g (C_c + C_gate) is 8-11 ns over
+the corners; the tune bench states 12 ns. Where vctrl comes through the
+filter section (startup, duty, pushing), r3 times c3 and the pin's
+capacitance, with the gate resistors behind it, settles in about 27 ns;
+those benches state 30 ns. The ladder taps settle in a few ns at 1.0 mA,
+the tail gate node in about 5 ns, the core's PMOS gate bias in about
+4.4 ns, the buffer's self-bias in about 5 ns; the bank's off nodes follow
+the tank's common mode with no settling. The ladder leg's gate filter
+(about 1.8 us) settles once at power-up; the leg stays on with en = 0.
 
 ## Layout
+
 | block | area | extracted wiring capacitance |
 |---|---|---|
 | vco_core | 60.7 x 51.2 um, 3110 um2 | 160.7 fF in all; 55.0 fF on each tank node, 65.7 fF on tail, 29.5 fF on each PMOS gate |
 | var_net | 251.8 x 113.5 um, 28570 um2 | 2506 fF in all, most of it well and deep n-well to vss and vdd; 71.6 fF on each tank node, 38.5 fF on vctrl |
 
-From `make layout` on commit 5abaae7: the area is the gds's bounding box
-(klayout), the capacitance the sum of the capacitors of Magic's
-extraction that are not devices (build/extracted/*.spice). The drawn
-blocks' plots: layout_vco_core.png, layout_var_net.png.
+From `make layout` on commit 5abaae7 (the layout scripts are unchanged
+from commit 70cf3a9 to 3c6277e): the area is the gds's bounding box, the
+capacitance the sum of the capacitors of Magic's extraction that are not
+devices. DRC and LVS (netgen) are run by signoff's analog configuration
+of each block; their results are not in the CI run read here.
 
-## Settling
-The frequency is taken only once settled (three 20-cycle windows spaced by
-the slowest bias time constant, agreeing within 1e-4 with the projected
-drift within 1e-4). The slowest node that moves when the oscillation starts
-is a varactor gate: R_g (C_c + C_gate) is 8-11 ns over the corners; the
-tune bench states 12 ns. Where vctrl comes through the filter section
-(startup, duty, pushing), r3 times c3 and the pin's capacitance, with the
-gate resistors behind it, settles in about 27 ns; those benches state
-30 ns. The ladder taps settle in a few ns at 1.0 mA, the tail
-gate node in about 5 ns, the core's PMOS gate bias in about 4.4 ns, the
-buffer's self-bias in about 5 ns; the bank's off nodes follow the tank's
-common mode with no settling. The ladder leg's gate filter (about 1.8 us)
-settles once at power-up; the leg stays on with en = 0.
+![vco_core layout, layout scripts of commit 70cf3a9](layout_vco_core.png)
 
-## Figures
-See the README's results table (the sign-off run it names) and
-signoff/pending for the rows not met, each with its figure.
+![var_net layout, layout scripts of commit 70cf3a9](layout_var_net.png)
+
+## Model
+
+model/alyon_vco.sv is a real-number SystemVerilog model with the top
+cell's ports: `vdd`, `vss`, `vctrl` and `iref` as real inputs (volts, and
+amperes for the iref sink), `en`, `b1`, `b0` as logic inputs, `clk_p` and
+`clk_n` as outputs. It synthesises nothing; Icarus (`iverilog -g2012`) and
+Verilator (`--binary --timing`) both run it, at `timescale 1fs/1fs`.
+
+    f = 1 / (2 pi sqrt(L C / 2)) + KPUSH_b (vdd - vss - VDD0)
+    C(V, b) = C0_b + sum_k DC_bk / (1 + exp(-(V - VON_k) / W_k)),  k = 1..4
+
+L is the 2 nH inductor across the tank and C the capacitance on each side.
+Each band b = {b1,b0} has its fixed capacitance C0_b; four logistic steps,
+one for each varactor segment, share their turn-on VON_k and width W_k
+over the bands and add DC_bk each. Every C0_b and DC_bk is at least zero,
+so C rises and f falls monotonically with vctrl. VON_k and W_k are fitted
+turn-on points, not the ladder's taps plus a threshold: at ff_hot two of
+them nearly coincide. KPUSH_b is the signed pushing of the pushing bench
+at Vctrl 0.8 V, applied at every vctrl. With en = 1 and iref at least
+IREF_MIN_A (25 uA), the envelope 1 - exp(-ln 10 t / T_START_NS) reaches
+90% at T_START_NS, the startup bench's t90 at the corner, and the clocks
+start there; en = 0 holds both clocks low at once. C_IN_PF states the
+vctrl pin's greatest capacitance at 1 MHz (bench cin); the model does not
+load its input with it. `freq_hz(vctrl, band, supply)` gives the
+frequency as a function, for a bench.
+
+Each corner has a committed parameter file, model/alyon_vco_CORNER.svh,
+written by `make model-check` and marked as generated; it is a parameter
+list for the instance:
+
+    alyon_vco #(
+    `include "alyon_vco_tt.svh"
+    ) vco (.vdd(vdd), .vss(vss), .vctrl(vctrl), .iref(iref),
+           .en(en), .b1(b1), .b0(b0), .clk_p(clk_p), .clk_n(clk_n));
+
+compiled with `-I model`. The files of this release were fitted to the
+tune, startup, pushing and cin benches of the CI run of commit 3c6277e.
+Fitted at tt (C per side, pF; VON and W, V):
+
+| band | C0 | DC_S1 | DC_S2 | DC_S3 | DC_S4 |
+|---|---|---|---|---|---|
+| 00 | 3.3050 | 0.1272 | 0.3244 | 0.3477 | 0.1163 |
+| 01 | 3.8458 | 0.1504 | 0.2989 | 0.3763 | 0.1061 |
+| 10 | 4.3979 | 0.1702 | 0.2767 | 0.4001 | 0.0974 |
+| 11 | 4.9485 | 0.1925 | 0.2513 | 0.4264 | 0.0880 |
+| VON_k | | 0.4133 | 0.5986 | 1.0599 | 1.2961 |
+| W_k | | 0.1236 | 0.1772 | 0.1734 | 0.1344 |
+
+Other parameters of the five files:
+
+| corner | VDD0 V | KPUSH MHz/V, bands 00/01/10/11 | T_START_NS | C_IN_PF |
+|---|---|---|---|---|
+| tt | 1.80 | -16.7 / -13.5 / -11.0 / -8.7 | 6.70 | 25.5 |
+| ss_cold | 1.71 | -42.3 / -30.0 / -22.8 / -17.2 | 8.39 | 26.7 |
+| ss_hot | 1.71 | -17.4 / -13.3 / -10.7 / -8.5 | 8.52 | 26.4 |
+| ff_cold | 1.89 | -18.3 / -13.9 / -10.8 / -8.3 | 5.69 | 24.6 |
+| ff_hot | 1.89 | -0.1 / -0.1 / 0.0 / +0.3 | 6.17 | 24.3 |
+
+**The check.** The tune bench's post script (meas.model) fits the model
+at its corner to that run's sweep (every point, 0.2 to 1.5 V, all bands:
+least squares of the relative error in C with non-negative swings), runs
+the model in Icarus at every sweep point from 0.3 to 1.4 V in every band,
+fit points included, and takes each frequency from 64 periods of clk_p.
+It prints model_err_pct, the largest |f_model - f_transistor| /
+f_transistor (locked row model_freq, at most 1.0%), the same for the
+committed file of the corner, model_committed_err_pct (project row, at
+most 1.0% at every corner), and the fitted model's Kvco max/min over 0.5
+to 1.2 V on a 5 mV grid from clk_p edges, model_kvco_ratio (project row,
+at most 2.2 at tt). On the sweep of the CI run of commit 3c6277e:
+
+| corner | model_err_pct | model_committed_err_pct | model_kvco_ratio (5 mV) | tune kvco_ratio (50 mV) |
+|---|---|---|---|---|
+| tt | 0.0025 | 0.0025 | 1.312 | 1.278 |
+| ss_cold | 0.0055 | 0.0055 | 1.300 | 1.296 |
+| ss_hot | 0.0014 | 0.0014 | 1.249 | 1.246 |
+| ff_cold | 0.0041 | 0.0041 | 1.986 | 1.849 |
+| ff_hot | 0.0018 | 0.0018 | 1.871 | 1.744 |
+
+The 5 mV grid finds |Kvco| extremes between the 50 mV points, so the
+model's ratio is the larger; the 2.2 of the specification holds for both.
+The model knows only the static curve: it has no phase noise, no
+amplitude, no settling of the varactor gates after a vctrl step (8 to 11
+ns, see Settling) and no duty-cycle error.
+
+**make model-check.** `make model-check CORNER=ss VDD=1.71 TEMP=-20` (any
+CORNER, VDD, TEMP of `make tune`) runs the tune, startup, pushing and cin
+benches at that corner, prints the fit's parameters and the model against
+the transistors point by point, and writes model/alyon_vco_CORNER.svh
+(ss_cold here); at a supply or temperature other than the corner's, the
+file goes to build/model/ instead.
+
+## Controller and flow
+
+rtl/alyon_ctrl.sv is the IP's controller, synthesisable, on the PLL's
+reference clock clk_ref (100 MHz: 2.4 GHz over an integer divider of 24;
+the specification asks for at least 100 MHz), with an active-low
+asynchronous reset rst_n.
+
+| port | dir | function |
+|---|---|---|
+| clk_ref | in | PLL reference, 100 MHz |
+| rst_n | in | asynchronous reset, active low |
+| en_req | in | enable request, any clock domain |
+| band_req[1:0] | in | band request, any clock domain |
+| en, b1, b0 | out | to the VCO's en, b1, b0 |
+| ready | out | the clock is running and settled in the selected band |
+
+en_req and band_req pass two-flop synchronisers; a band request is taken
+once two successive synchronised samples agree, so a request shorter than
+one reference cycle, or the bits' skew on a two-bit change, never reaches
+b1 b0. en follows en_req three edges later, b1 b0 follow band_req four
+edges later. The band holds while enabled unless a new request has passed
+its synchroniser. ready rises READY_CYCLES = 20 reference cycles (200 ns)
+after enable or after a band change, and falls at once on a band change
+or on disable: the worst start-up of the startup bench is 8.52 ns (ss_hot),
+and the varactor gates then bring the frequency within 1e-4 in about
+75 ns (8 to 11 ns time constant); twice their sum is 168 ns. Reset
+release moves only the synchronisers' first stages, so rst_n needs no
+synchroniser of its own.
+
+**Its bench** (bench ctrl, rtl/tb_alyon_ctrl.sv, Icarus) runs the
+controller around the model once with each corner's committed parameter
+file: enable, band changes in both directions and between neighbours, a
+request that changes within the synchroniser's window (at ten phases), and
+reset in the middle of a sequence. It checks that ready comes no earlier
+than the corner's start-up plus 75 ns after the event, and, once ready,
+the clock's frequency from clk_p edges against the selected band's at
+Vctrl 0.85 V (within 0.1%, and away from every other band). The reset test
+drives every input, the clock included, to unknown before and during
+reset and fails on any unknown output after it (reset_unknown).
+
+**Its flow** (bench flow, flow/flow.sh) takes the controller through the
+kit's stock OpenROAD flow on sky130hd (CORNERS slow fast with the slow
+ss_100C_1v60 and fast ff_n40C_1v95 Liberty, hold margin 0.1 ns), then
+times the routed block with its SPEF, one corner loaded at a time, with a
+5% derate (set_timing_derate -early 0.95 -late 1.05). In the SDC the
+requests and reset are asynchronous (5 ns max delay, no hold check) and
+the outputs have 2 ns of output delay.
+
+## Plots
+Written by doc/plots.py from the CI run of commit 3c6277e (spec folder of
+that run, each plot footnoted with it); the layouts from the gds of
+`make layout`, layout scripts of commit 70cf3a9:
+
+    python3 doc/plots.py SPEC --run "CI run of commit 3c6277e, 2026-12-24 (vco_core and var_net extracted)" \
+        --layouts "Magic layout from layout/ of commit 70cf3a9, unchanged to 3c6277e"
+
+- tuning.png: f against Vctrl, four bands, at tt, ss_hot (least f_high)
+  and ff_hot (greatest f_low), with the 2.20 and 2.60 GHz lines.
+- kvco.png: |Kvco| on the 50 mV grid, a panel a band, every corner, the
+  0.5-1.2 V window shaded.
+- startup.png: v(outp) - v(outn) after enable with its envelope and t90,
+  band 11 at 1.4 V, tt and ss_hot.
+- vctrl_pin.png: vctrl pin capacitance and conductance at 1 MHz against
+  Vctrl, every corner, bands 00 and 11.
+- layout_vco_core.png, layout_var_net.png: the drawn blocks with the
+  kit's klayout layer colours.

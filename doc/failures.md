@@ -134,8 +134,10 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   extraction).
 - Left: segments 1 and 2 came out small (the search drove them to their
   floor: at low Vctrl their depletion slopes oppose segment 0's, and
-  segment 0 covers 0.3 to 0.9 V alone); the network's Q falls to 35 at
-  0.2 V, ff_cold (cv), under the architecture's 40; the vctrl pin holds
+  segment 0 covers 0.3 to 0.9 V alone); the network's Q fell to 35 at
+  0.2 V, ff_cold (cv, schematic scratch run then), under the
+  architecture's 40 (41.7 at ff_cold on the extracted network in the CI
+  run of commit 3c6277e); the vctrl pin holds
   about 25 pF, over the 15 pF target.
 
 ## Coverage after extraction: the drawn varactor network's own capacitance
@@ -297,3 +299,46 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   one deck at once, 1.3 times). The budget needs about half of today's
   CPU time. Faster gates would need a smaller R_g, which the network's
   Q >= 40 sets, and the lock sets the sweep's five corners.
+
+## Model: an unconstrained fit with cancelling segments
+
+- Seen: the first fit of the four-segment model (scratch, meas.model's
+  first form on the tune tables of the CI run of commit 3c6277e) met
+  every sweep point within 0.02%, but at tt, ss_cold, ss_hot and ff_hot
+  two segments took swings of +-1e4 to +-1e10 pF at turn-on voltages far
+  outside 0 to 1.5 V that cancelled each other: parameters no designer
+  could read, and a C(V) free to turn over between the sweep points.
+- Cause: with four free steps and free widths the least-squares problem
+  is degenerate; nothing kept a swing positive.
+- Fix: every segment's swing and each band's fixed capacitance are held
+  at zero or above (non-negative least squares inside the fit), turn-on
+  voltages to -0.2 to 1.7 V and widths to 0.03 to 0.43 V, three starts,
+  the best kept; C(V) is then monotonic by construction. Same run: 0.0014
+  to 0.0055% at the five corners, every parameter in pF or V of the
+  circuit's size (datasheet, Model).
+
+## Model: a disabled oscillator loop that Verilator cannot build
+
+- Seen: the model's first oscillator stopped its clock loop with
+  `disable` from the enable process; Icarus ran it, Verilator 5.046
+  refused it ("disable isn't underneath a begin with name").
+- Fix: each change of the enable condition counts up a generation; the
+  clock loop runs while its generation is current and the enable process
+  drives both clocks low at once. Both simulators give the same first
+  edge and frequency (scratch bench, band 00 and 11 at 0.85 V).
+
+## Fault: a bank slip that stopped the sweep instead of failing a row
+
+- Seen: the first planted slip for the model, bit 1's MIMs drawn with
+  twice the side (four times the area), made the tune bench at tt exit
+  with an unsettled point (band 00, 1.30 V: 2.48700 to 2.48697 GHz over
+  three windows, scratch `signoff sim ... tune --corner tt` on a patched
+  copy of commit 11b4824): every tune row went unmeasured, which is a
+  crash and no catch.
+- Cause: an off bit's nodes take their DC through r_b (20 kohm) across
+  their MIM; at four times the area that is about 50 ns, slower than the
+  sweep's 12 ns rule.
+- Fix: the planted slip copies bit 1's MIMs into bit 0 (twice its area),
+  whose off-state time constant is bit 1's own; band 01 then steps as
+  far as band 10 and coverage_overlap_tt fails at -110.4 MHz (same
+  scratch bench), with every point settled.
