@@ -131,8 +131,10 @@ figure names the run that made it. "open" says what is missing.
        band (case 4) and runs one ngspice process a band (G3). .ci/run
        prints its wall and CPU time.
      - Open, out of reach after four attempts: on the extracted netlists
-       CI takes 2032 s and 258 CPU-minutes on 8 cores (commit 1e41cb3),
-       over the 30 and 180 of the budget (signoff/pending, ci-budget; the
+       CI takes 2745 s and 324 CPU-minutes on 8 cores (commit 93368ab,
+       with the model's fits, the controller's flow and a third fault that
+       reruns the sweep at tt; 2032 s and 258 on commit 1e41cb3 before
+       them), over the 30 and 180 of the budget (signoff/pending, ci-budget; the
        failure notes, "CI over its time budget").
    * - Case 1
      - Off-state band switches: with the off nodes pulled to vdd, a node

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Write the README's Results section from a sign-off run.
 
-Usage: python3 doc/results.py RUN SCHEMATIC --commit C --date D --wall S --cpu M --verdict V
+Usage: python3 doc/results.py RUN [--schematic SCH] --commit C --date D --wall S --cpu M --verdict V
 
 RUN is the spec folder of a whole `signoff run signoff/alyon.toml` (its
-table.md and values.csv); SCHEMATIC the spec folder of a `signoff sim
-... --schematic` run of the same commit's benches. Replaces the README's
+table.md and values.csv); SCH, if given, the spec folder of a `signoff sim
+... --schematic` run of the same commit's benches, shown in brackets. Replaces the README's
 text from "## Results" up to the next "## " heading.
 """
 
@@ -33,6 +33,9 @@ PER_CORNER = [
     ("tail_vsd_ss_cold", "tail Vsd V", "{:.3f}"),
     ("supply_current", "supply current mA", "{:.2f}"),
     ("phase_noise", "phase noise est. dBc/Hz", "{:.1f}"),
+    ("model_freq", "model error, fitted, %", "{:.4f}"),
+    ("model_committed_err", "model error, committed file, %", "{:.4f}"),
+    ("model_kvco_ratio", "model Kvco ratio, 5 mV grid", "{:.3f}"),
 ]
 
 
@@ -67,12 +70,27 @@ def bench_figures(run):
     return out
 
 
+def flow_figures(run):
+    """The controller's flow: slacks, violations and area as the flow bench printed them."""
+    logs = sorted(Path(run).glob("flow/**/command.log"))
+    if not logs:
+        return []
+    figs = {n: printed(logs[0], n) for n in ("route_violations", "worst_slack_slow_ns",
+                                              "worst_slack_fast_ns", "core_area_um2")}
+    if any(v is None for v in figs.values()):
+        return []
+    return [f"Controller through OpenROAD (bench flow): {figs['route_violations']:.0f} routing violations,"
+            f" worst slack {figs['worst_slack_slow_ns']:.3f} ns slow and {figs['worst_slack_fast_ns']:.3f} ns"
+            f" fast (setup and hold, 5% derate), core {figs['core_area_um2']:.0f} um2."]
+
+
 def section(a):
     table = (Path(a.run) / "table.md").read_text().strip().splitlines()
     # signoff calls a netlist with any schematic block "schematic"; here
     # vco_core and var_net are extracted in every row
     table = [re.sub(r"\b(met|missed) on the schematic", r"\1", line) for line in table]
-    ext, sch = values(a.run), values(a.schematic)
+    ext = values(a.run)
+    sch = values(a.schematic) if a.schematic else {}
     mism = sorted(ext.get("duty_mismatch", {}).values())
     out = [
         "## Results",
@@ -85,11 +103,11 @@ def section(a):
         "schematic\" for any netlist with a schematic block, which is left out",
         "here. Rows with one corner name it in their reason.",
         "",
-    ] + table + [
-        "",
+    ] + table + [""] + ([
         "Per corner: the extracted core from the same run, and in brackets",
         f"the schematic of every block (`signoff sim signoff/alyon.toml BENCHES",
         f"--schematic` on commit {a.commit}, the same benches):",
+    ] if a.schematic else ["Per corner, from the same run (extracted core):"]) + [
         "",
         "| figure | " + " | ".join(CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),
@@ -110,7 +128,7 @@ def section(a):
     if mism:
         out += ["", f"Duty over the 10 fixed-seed mismatch samples at tt, extracted core:"
                 f" {mism[0]:.2f} to {mism[-1]:.2f} %."]
-    extra = bench_figures(a.run)
+    extra = bench_figures(a.run) + flow_figures(a.run)
     if extra:
         out += [""] + extra
     out += ["", "Open rows and their reasons: signoff/pending, which CI prints.", "", ""]
@@ -120,7 +138,7 @@ def section(a):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("run")
-    ap.add_argument("schematic")
+    ap.add_argument("--schematic")
     for k in ("commit", "date", "wall", "cpu", "verdict"):
         ap.add_argument("--" + k, required=True)
     ap.add_argument("--readme", default="README.md")

@@ -41,8 +41,8 @@ flow/. The datasheet (doc/datasheet.md) is the reference manual.
 
 ## Results
 
-Written by doc/results.py from the clean-clone `.ci/run` of commit 1e41cb3
-(2026-12-24): verdict SIGNOFF OPEN, 2032 s of wall time and 258.4
+Written by doc/results.py from the clean-clone `.ci/run` of commit 93368ab
+(2026-12-24): verdict SIGNOFF PASS, 2745 s of wall time and 324.2
 CPU-minutes on 8 cores. Every row ran with vco_core and var_net
 extracted (Magic, wiring capacitance) and tail_mirror, band_bank and
 clk_buf from their schematics; signoff's status column says "on the
@@ -59,17 +59,17 @@ here. Rows with one corner name it in their reason.
 | Buffer duty cycle into its load at 2.4 GHz | at least 45, at most 55 | 49.072 | % | ss_hot | 49.072 | 50.186 | met |
 | Frequency pushing \|df/dVDD\| at Vctrl 0.8 V, worst band | at most 60 | 42.267 | MHz/V | ss_cold | 0.29458 | 42.267 | met |
 | Supply current at 1.8 V, 27 C, typical | at most 9 | 7.1806 | mA | tt | 7.1806 | 7.1806 | met |
-| Model frequency against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 |  | % |  |  |  | not measured |
+| Model frequency against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0054781 | % | ss_cold | 0.0013548 | 0.0054781 | met |
 | Coverage, low edge, typical corner | at most 2.2 | 2.0856 | GHz | tt | 2.0856 | 2.0856 | met |
 | Coverage, high edge, typical corner | at least 2.6 | 2.7309 | GHz | tt | 2.7309 | 2.7309 | met |
 | Coverage continuous, typical corner | at least 0 | 45.426 | MHz | tt | 45.426 | 45.426 | met |
 | Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical corner | at most 2.2 | 1.2777 |  | tt | 1.2777 | 1.2777 | met |
 | Buffer duty cycle into its load at 2.4 GHz, 10 fixed-seed mismatch samples | at least 45, at most 55 | 48.855 | % | tt sample 3 | 48.855 | 50.597 | met |
-| Controller bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Controller reset test in Icarus: unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| Controller through the kit's OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
-| Controller worst slack, setup and hold, slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller worst slack, setup and hold, fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller reset test in Icarus: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller through the kit's OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller worst slack, setup and hold, slow corner with a 5% derate | at least 0 | 0.6323 | ns | tt | 0.6323 | 0.6323 | met |
+| Controller worst slack, setup and hold, fast corner with a 5% derate | at least 0 | 0.1593 | ns | tt | 0.1593 | 0.1593 | met |
 | Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical | at most 1.6 | 1.2777 |  | tt | 1.2777 | 1.2777 | met (stretch) |
 | Phase noise at 1 MHz offset from 2.4 GHz, estimated from .noise (Leeson) | at most -115 | -109.44 | dBc/Hz | ff_hot | -112.74 | -109.44 | missed (stretch) |
 | Varactor network: least dC/dVctrl over Vctrl 0.2 to 1.5 V is above zero (design review R1) | at least 0 | 15.2 | fF/V | ss_cold | 15.2 | 342.4 | met |
@@ -77,34 +77,46 @@ here. Rows with one corner name it in their reason.
 | Least tank amplitude per side over all bands and Vctrl points (design review R5) | at least 0.3 | 0.5415 | V | ff_hot | 0.5415 | 0.62206 | met |
 | Core negative conductance (gm_n + gm_p)/2 less the pairs' output conductance, ss_hot and ff_hot (design review R6) | at least 13.5 | 14.927 | mS | ff_hot | 14.927 | 15.226 | met |
 | Highest voltage on a band-bank switch node while oscillating; the kit rates nfet_01v8 at 1.95 V (second review, case 1) | at most 1.95 | 1.9052 | V | ff_hot | 0.017191 | 1.9052 | met |
+| Shipped model, the corner's committed parameter file, against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0054815 | % | ss_cold | 0.001359 | 0.0054815 | met |
+| Model's Kvco max/min over Vctrl 0.5 to 1.2 V on a 5 mV grid, worst band, typical | at most 2.2 | 1.3122 |  | tt | 1.3122 | 1.3122 | met |
 | vctrl pin capacitance at 1 MHz, greatest over Vctrl 0.3 to 1.4 V and bands 00, 11 (the work order's second target, not a gate) | at most 15 | 26.743 | pF | ss_cold | 24.318 | 26.743 | missed (stretch) |
 
-Per corner: the extracted core from the same run, and in brackets
-the schematic of every block (`signoff sim signoff/alyon.toml BENCHES
---schematic` on commit 1e41cb3, the same benches):
+Per corner, from the same run (extracted core):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| f_low GHz | 2.0856 (2.1145) | 2.0255 (2.0538) | 2.0260 (2.0546) | 2.1535 (2.1832) | 2.1668 (2.1975) |
-| f_high GHz | 2.7309 (2.8095) | 2.6911 (2.7696) | 2.6666 (2.7430) | 2.7921 (2.8728) | 2.8000 (2.8812) |
-| overlap MHz | 45.4 (55.7) | 37.4 (46.4) | 11.5 (18.5) | 69.2 (82.0) | 44.4 (55.4) |
-| Kvco ratio | 1.278 (1.305) | 1.296 (1.263) | 1.246 (1.228) | 1.849 (1.888) | 1.744 (1.777) |
-| least amplitude V | 0.602 (0.607) | 0.605 (0.609) | 0.559 (0.565) | 0.622 (0.629) | 0.541 (0.549) |
-| bank switch max V | 1.820 (1.821) | 1.732 (1.734) | 1.735 (1.737) | 1.904 (1.905) | 1.905 (1.906) |
-| start-up ns | 6.70 (6.54) | 8.39 (8.15) | 8.52 (8.22) | 5.69 (5.48) | 6.17 (5.91) |
-| duty % | 49.65 (49.66) | 49.81 (49.72) | 49.07 (49.00) | 50.19 (50.19) | 49.79 (49.79) |
-| pushing MHz/V | 16.7 (18.4) | 42.3 (46.8) | 17.4 (19.9) | 18.3 (19.7) | 0.3 (0.4) |
-| least dC/dVctrl fF/V | 239.6 (249.6) | 15.2 (29.6) | 342.4 (366.0) | 113.2 (117.6) | 140.4 (146.4) |
-| vctrl C at 1 MHz, greatest, pF | 25.5 (24.7) | 26.7 (25.9) | 26.4 (25.6) | 24.6 (23.8) | 24.3 (23.5) |
-| core conductance mS |  |  | 15.23 (15.29) |  | 14.93 (15.01) |
-| tail Vsd V |  | 0.357 (0.359) |  |  |  |
-| supply current mA | 7.18 (7.21) |  |  |  |  |
-| phase noise est. dBc/Hz | -111.3 (-110.3) | -112.7 (-111.7) | -112.2 (-111.3) | -110.5 (-109.6) | -109.4 (-108.5) |
+| f_low GHz | 2.0856 | 2.0255 | 2.0260 | 2.1535 | 2.1668 |
+| f_high GHz | 2.7309 | 2.6911 | 2.6666 | 2.7921 | 2.8000 |
+| overlap MHz | 45.4 | 37.4 | 11.5 | 69.2 | 44.4 |
+| Kvco ratio | 1.278 | 1.296 | 1.246 | 1.849 | 1.744 |
+| least amplitude V | 0.602 | 0.605 | 0.559 | 0.622 | 0.541 |
+| bank switch max V | 1.820 | 1.732 | 1.735 | 1.904 | 1.905 |
+| start-up ns | 6.70 | 8.39 | 8.52 | 5.69 | 6.17 |
+| duty % | 49.65 | 49.81 | 49.07 | 50.19 | 49.79 |
+| pushing MHz/V | 16.7 | 42.3 | 17.4 | 18.3 | 0.3 |
+| least dC/dVctrl fF/V | 239.6 | 15.2 | 342.4 | 113.2 | 140.4 |
+| vctrl C at 1 MHz, greatest, pF | 25.5 | 26.7 | 26.4 | 24.6 | 24.3 |
+| core conductance mS |  |  | 15.23 |  | 14.93 |
+| tail Vsd V |  | 0.357 |  |  |  |
+| supply current mA | 7.18 |  |  |  |  |
+| phase noise est. dBc/Hz | -111.3 | -112.7 | -112.2 | -110.5 | -109.4 |
+| model error, fitted, % | 0.0025 | 0.0055 | 0.0014 | 0.0041 | 0.0018 |
+| model error, committed file, % | 0.0025 | 0.0055 | 0.0014 | 0.0041 | 0.0018 |
+| model Kvco ratio, 5 mV grid | 1.312 |  |  |  |  |
 
 Duty over the 10 fixed-seed mismatch samples at tt, extracted core: 48.86 to 50.60 %.
 
 Supply current with en = 0 (bench idd, tt, extracted core): 1.45 mA.
 vctrl pin at 1 MHz, least capacitance over Vctrl 0.3 to 1.4 V (bench cin): tt 19.5 pF, ss_cold 20.6 pF, ss_hot 21.6 pF, ff_cold 17.7 pF, ff_hot 18.7 pF.
+Controller through OpenROAD (bench flow): 0 routing violations, worst slack 0.632 ns slow and 0.159 ns fast (setup and hold, 5% derate), core 1745 um2.
+
+Planted faults, each caught in this run: ctrl_ready_early (ctrl_bench,
+90 failed checks), tail_switch_polarity (core_gneg_ss_hot, -0.08 mS at
+ss_hot), bank_bit0_size (coverage_overlap_tt, -110.4 MHz); and in
+vco_core's analog configuration core_mim_via_missing (LVS). Both analog
+configurations, vco_core and var_net, gave SIGNOFF PASS (DRC, LVS,
+extraction and their rows). The two stretch targets missed, phase noise
+and the vctrl pin's capacitance, are printed and gate nothing.
 
 Open rows and their reasons: signoff/pending, which CI prints.
 

@@ -14,7 +14,7 @@ of commit 3c6277e (`.ci/run`, 2026-12-24; verdict SIGNOFF OPEN, 2163 s and
 272.8 CPU-minutes on 8 cores). Its figures equal, to the last digit, those
 of the run of commit 1e41cb3 in the README (3c6277e changed comments
 only); the README also gives the same rows on the all-schematic netlist.
-Rows not met or not built stand in signoff/pending.
+Targets not met stand in signoff/pending.
 
 ## What it is
 A complementary cross-coupled LC VCO with a single-terminal linearized
@@ -171,7 +171,13 @@ bands and points its bench runs at that corner.
 | duty cycle, 10 fixed-seed mismatch samples, % | 45 to 55 | 48.86 to 50.60 | | | | | extracted | met |
 | pushing \|df/dVDD\| at Vctrl 0.8 V, worst band, MHz/V | at most 60 | 16.7 | 42.3 | 17.4 | 18.3 | 0.3 | extracted | met |
 | supply current, mA | at most 9 | 7.18 | | | | | extracted | met |
-| model frequency against the transistors, % | at most 1.0 | | | | | | model | not built |
+| model frequency against the transistors, %, fitted in the run | at most 1.0 | 0.0025 | 0.0055 | 0.0014 | 0.0041 | 0.0018 | model against extracted | met |
+| the same, committed parameter file, % | at most 1.0 | 0.0025 | 0.0055 | 0.0014 | 0.0041 | 0.0018 | model against extracted | met |
+| model's Kvco max/min, 5 mV grid, worst band | at most 2.2 | 1.312 | | | | | model | met |
+| controller bench around the model, failed checks | 0 | 0 (every corner's parameters) | | | | | model and RTL | met |
+| controller reset test, unknown outputs | 0 | 0 | | | | | RTL | met |
+| controller flow: routing violations | 0 | 0 | | | | | OpenROAD | met |
+| controller worst slack, slow and fast Liberty, 5% derate, ns | at least 0 | 0.632 slow, 0.159 fast | | | | | OpenROAD | met |
 | Kvco max/min, typical (stretch) | at most 1.6 | 1.278 | | | | | extracted | met |
 | phase noise at 1 MHz from 2.4 GHz, dBc/Hz, estimate (stretch) | at most -115 | -111.3 | -112.7 | -112.2 | -110.5 | -109.4 | extracted, estimate | missed |
 | least dC/dVctrl over 0.2-1.5 V, fF/V (review R1) | above 0 | 239.6 | 15.2 | 342.4 | 113.2 | 140.4 | var_net extracted | met |
@@ -181,9 +187,11 @@ bands and points its bench runs at that corner.
 | highest band-switch node voltage, V (second review, case 1) | at most 1.95 | 1.820 | 1.732 | 1.735 | 1.904 | 1.905 | extracted | met |
 | vctrl pin capacitance at 1 MHz, greatest, pF (stretch) | at most 15 | 25.5 | 26.7 | 26.4 | 24.6 | 24.3 | extracted | missed |
 
-The controller's rows (its bench around the model, its reset test, its
-flow's routing and slack) are not built; signoff/pending holds them with
-the model row.
+The model's and the controller's rows come from the clean-clone CI run
+of commit 93368ab (2026-12-24, verdict SIGNOFF PASS), whose transistor
+figures equal those above to the last digit; its controller rows have no
+corner of their own (the bench runs every corner's parameter file, the
+flow its slow and fast Liberty) and are listed under tt.
 
 Start-up per run (t90 ns; band 00 at 0.3 and 1.4 V, band 11 at 0.3 and
 1.4 V): tt 3.87, 4.44, 5.91, 6.70; ss_cold 5.18, 5.89, 7.66, 8.39; ss_hot
@@ -463,7 +471,8 @@ f_transistor (locked row model_freq, at most 1.0%), the same for the
 committed file of the corner, model_committed_err_pct (project row, at
 most 1.0% at every corner), and the fitted model's Kvco max/min over 0.5
 to 1.2 V on a 5 mV grid from clk_p edges, model_kvco_ratio (project row,
-at most 2.2 at tt). On the sweep of the CI run of commit 3c6277e:
+at most 2.2 at tt). In the CI run of commit 93368ab (the same sweep as
+that of 3c6277e, to the last digit):
 
 | corner | model_err_pct | model_committed_err_pct | model_kvco_ratio (5 mV) | tune kvco_ratio (50 mV) |
 |---|---|---|---|---|
@@ -533,6 +542,15 @@ times the routed block with its SPEF, one corner loaded at a time, with a
 5% derate (set_timing_derate -early 0.95 -late 1.05). In the SDC the
 requests and reset are asynchronous (5 ns max delay, no hold check) and
 the outputs have 2 ns of output delay.
+
+In the CI run of commit 93368ab (bench flow): no routing violations;
+worst slack 0.632 ns at the slow corner (hold; setup 4.388 ns) and
+0.159 ns at the fast corner (hold, a synchroniser's flop-to-flop path;
+setup 4.733 ns); 813 um2 of cells at 47% utilisation in a core of
+1745 um2; the flow's make took 116 s. Bench ctrl: no failed check and no
+unknown output after reset at any corner's parameter set; the planted
+slip ctrl_ready_early (ready not restarted on a band change) gave 90
+failed checks in the same run.
 
 ## Plots
 Written by doc/plots.py from the CI run of commit 3c6277e (spec folder of
