@@ -11,9 +11,11 @@ simulated with them extracted (capacitance only); tail_mirror, band_bank
 and clk_buf are schematic, and the inductor is a lumped 2 nH with Q 12.
 Unless a figure names another run, it comes from the clean-clone CI run
 of commit 3c6277e (`.ci/run`, 2026-12-24; verdict SIGNOFF OPEN, 2163 s and
-272.8 CPU-minutes on 8 cores). Its figures equal, to the last digit, those
-of the run of commit 1e41cb3 in the README (3c6277e changed comments
-only); the README also gives the same rows on the all-schematic netlist.
+272.8 CPU-minutes on 8 cores). Its transistor figures equal, to the last
+digit, those of the runs of commit 1e41cb3 (3c6277e changed comments only)
+and of commit 93368ab, which the README's results table gives with the
+model and the controller (verdict SIGNOFF PASS); the same rows on the
+all-schematic netlist are in the README of commit dc05785.
 Targets not met stand in signoff/pending.
 
 ## What it is
