@@ -10,8 +10,6 @@ mkdir -p "$run" || exit 1
 cd "$run" || exit 1
 run=$(pwd)
 
-# corner supplies (specification)
-declare -A vdd=([tt]=1.80 [ss_cold]=1.71 [ss_hot]=1.71 [ff_cold]=1.89 [ff_hot]=1.89)
 corners="tt ss_cold ss_hot ff_cold ff_hot"
 
 for tool in iverilog vvp; do
@@ -32,7 +30,7 @@ for c in $corners; do
     continue
   fi
   if ! iverilog -g2012 -o "tb_$c.vvp" -I "$root/model" \
-      -DVCO_PARAMS="\"$svh\"" -DVDD="${vdd[$c]}" -DCORNER="\"$c\"" \
+      -DVCO_PARAMS="\"$svh\"" -DCORNER="\"$c\"" \
       "$root/rtl/tb_alyon_ctrl.sv" "$root/rtl/alyon_ctrl.sv" "$root/model/alyon_vco.sv" \
       >"compile_$c.log" 2>&1; then
     echo "ctrl: compile failed at $c" >&2

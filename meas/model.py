@@ -45,6 +45,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cli
+from .tune import COVER, KVCO
 from .wave import MeasError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,14 +54,15 @@ POINTS_BENCH = ROOT / "benches" / "model_points.sv"
 
 BANDS = (0, 1, 2, 3)
 SEGMENTS = 4
+# fewest points a band: five linear terms a band, eight shared
 MIN_POINTS = 10
+# the top cell's inductor
 L_NH = 2.0
-COVER = (0.30, 1.40)
-KVCO = (0.50, 1.20)
 KVCO_STEP = 0.005
 # bounds of the nonlinear parameters, V
 VON_RANGE = (-0.2, 1.7)
 W_RANGE = (0.03, 0.43)
+# starts: lowest and highest turn-on (spread evenly), width, V
 STARTS = ((0.30, 1.20, 0.12), (0.20, 1.40, 0.08), (0.40, 1.10, 0.20))
 
 

@@ -1,4 +1,5 @@
 `timescale 1fs/1fs
+// defaults: the tt file rounded; each corner's file overrides them all
 module alyon_vco #(
   parameter real L_NH = 2.0,            // tank inductor, differential
   // fixed capacitance per side of each band b = {b1,b0}, pF; 0 is the highest band
@@ -26,7 +27,8 @@ module alyon_vco #(
   parameter real T_START_NS = 6.70,
   // vctrl pin capacitance at 1 MHz, greatest over vctrl; stated, not loaded
   parameter real C_IN_PF = 25.5,
-  // iref sink needed to oscillate, A
+  // below this iref sink, A, the model stops: half the 50 uA input
+  // requirement, a model choice and not a simulated threshold
   parameter real IREF_MIN_A = 25e-6
 ) (
   input  real  vdd,

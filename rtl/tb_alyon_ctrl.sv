@@ -3,9 +3,6 @@
 `ifndef VCO_PARAMS
 `define VCO_PARAMS "alyon_vco_tt.svh"
 `endif
-`ifndef VDD
-`define VDD 1.8
-`endif
 `ifndef CORNER
 `define CORNER "tt"
 `endif
@@ -15,11 +12,15 @@ module tb_alyon_ctrl;
   localparam real T_REF_NS = 10.0;
   // varactor gates within 1e-4 of their final frequency (tune bench)
   localparam real T_SETTLE_NS = 75.0;
+  // mid-band vctrl
   localparam real VCTRL_V = 0.85;
+  // frequency match; neighbouring bands lie 5 to 8% apart
   localparam real F_TOL = 1e-3;
+  // clk_p periods a frequency check, about 100 ns
   localparam int N_PERIODS = 240;
 
-  real vdd = `VDD;
+  // the corner's supply, that of its parameter file
+  real vdd = 1.8;
   real vss = 0.0;
   real vctrl = VCTRL_V;
   real iref = 50e-6;
@@ -172,6 +173,17 @@ module tb_alyon_ctrl;
   endtask
 
   // clocks stopped while disabled
+  task automatic glitch(input logic [1:0] band, input real width_ns, input string what);
+    for (int ph = 0; ph < 10; ph++) begin
+      @(posedge clk_gen);
+      #(ph + 0.5);
+      band_req = band;
+      #(width_ns);
+      band_req = 2'b01;
+      hold_check(2'b01, 8, $sformatf("%0.0f ns %s at phase %0d ns", width_ns, what, ph));
+    end
+  endtask
+
   task automatic check_off(input string what);
     bit ran;
     ran = 1'b0;
@@ -212,6 +224,7 @@ module tb_alyon_ctrl;
   endtask
 
   initial begin
+    vdd = dut.VDD0;
     $display("tb: corner %s, vdd %0.2f V, t_start %0.2f ns, ready after %0d cycles",
              `CORNER, vdd, dut.T_START_NS, ctrl.READY_CYCLES);
 
@@ -236,22 +249,8 @@ module tb_alyon_ctrl;
     band_step(2'b01);
 
     // a request shorter than a reference cycle at every phase: not taken
-    for (int ph = 0; ph < 10; ph++) begin
-      @(posedge clk_gen);
-      #(ph + 0.5);
-      band_req = 2'b10;
-      #6.0;
-      band_req = 2'b01;
-      hold_check(2'b01, 8, $sformatf("6 ns band glitch at phase %0d ns", ph));
-    end
-    for (int ph = 0; ph < 10; ph++) begin
-      @(posedge clk_gen);
-      #(ph + 0.5);
-      band_req = 2'b11;
-      #4.0;
-      band_req = 2'b01;
-      hold_check(2'b01, 8, $sformatf("4 ns one-bit glitch at phase %0d ns", ph));
-    end
+    glitch(2'b10, 6.0, "band glitch");
+    glitch(2'b11, 4.0, "one-bit glitch");
 
     // bits' skew on 01 -> 10 across an edge: never 00 or 11
     begin

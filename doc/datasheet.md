@@ -424,7 +424,8 @@ so C rises and f falls monotonically with vctrl. VON_k and W_k are fitted
 turn-on points, not the ladder's taps plus a threshold: at ff_hot two of
 them nearly coincide. KPUSH_b is the signed pushing of the pushing bench
 at Vctrl 0.8 V, applied at every vctrl. With en = 1 and iref at least
-IREF_MIN_A (25 uA), the envelope 1 - exp(-ln 10 t / T_START_NS) reaches
+IREF_MIN_A (25 uA, half the 50 uA requirement: a model choice, not a
+simulated threshold), the envelope 1 - exp(-ln 10 t / T_START_NS) reaches
 90% at T_START_NS, the startup bench's t90 at the corner, and the clocks
 start there; en = 0 holds both clocks low at once. C_IN_PF states the
 vctrl pin's greatest capacitance at 1 MHz (bench cin); the model does not
