@@ -30,7 +30,9 @@ start-up time, pushing and pin capacitance read from the startup, pushing and
 cin benches' run folders at the same corner (without them, the committed
 file's values are kept).
 
-Fails on a table with a missing band, a band whose frequency does not fall
+Fails on a table whose last row has no end of line, with a number that is
+not finite, a missing band, bands on different Vctrl points (a table cut
+after whole rows), a repeated point, a band whose frequency does not fall
 strictly, a band of fewer than MIN_POINTS points, a missing committed file, or
 an Icarus run that fails or prints fewer points than asked.
 """
@@ -72,9 +74,12 @@ def read_table(path):
     if not path.is_file():
         raise MeasError(f"{path}: no tuning table")
     rows = []
-    lines = path.read_text().splitlines()
+    text = path.read_text()
+    lines = text.splitlines()
     if not lines or lines[0].split(",") != ["band", "vctrl_v", "f_hz"]:
         raise MeasError(f"{path}: first line must be band,vctrl_v,f_hz")
+    if not text.endswith("\n"):
+        raise MeasError(f"{path}: last row has no end of line (table cut while written?)")
     for n, line in enumerate(lines[1:], 2):
         parts = line.split(",")
         try:
@@ -83,6 +88,8 @@ def read_table(path):
             rows.append((int(parts[0]), float(parts[1]), float(parts[2])))
         except ValueError:
             raise MeasError(f"{path}:{n}: not band,vctrl_v,f_hz: {line!r}") from None
+        if not (np.isfinite(rows[-1][1]) and np.isfinite(rows[-1][2])):
+            raise MeasError(f"{path}:{n}: vctrl_v or f_hz is not a finite number: {line!r}")
     table = {}
     for b in sorted({r[0] for r in rows}):
         pts = sorted((v, f) for bb, v, f in rows if bb == b)
@@ -92,11 +99,21 @@ def read_table(path):
 
 def check_table(table):
     errors = []
+    first = None
     for b in BANDS:
         if b not in table:
             errors.append(f"band {b} (b1b0 {b:02b}) is missing from the tuning table")
             continue
         v, f = table[b]
+        if not np.all(np.isfinite(v)):
+            errors.append(f"band {b}: a Vctrl point is not a finite number")
+            continue
+        # a table cut after whole rows leaves its last band short
+        if first is None:
+            first = b
+        elif v.size != table[first][0].size or np.any(np.abs(v - table[first][0]) > 1e-6):
+            errors.append(f"band {b}: Vctrl points differ from band {first}'s ({v.size} against"
+                          f" {table[first][0].size}; table cut?)")
         if v.size < MIN_POINTS:
             errors.append(f"band {b}: {v.size} points, the fit needs at least {MIN_POINTS}")
             continue
