@@ -1,16 +1,24 @@
 # Crossings outside the specification's corners
 
 Each block's shortest bench, once, at four crossings of the ranges that the
-five corners of the specification do not hold (design review F6). Not in
-CI. Command, from the project's root after `make layout`:
+five corners of the specification do not hold (design review F6). The
+configuration is benches/crossings.toml. It is kept out of signoff/,
+where CI runs every configuration, and is run by hand from the project's
+root:
 
-    signoff run signoff/crossings.toml --out runs/cross
+    make crossings
 
-(it runs the tune sweep too, at all four crossings).
-Run on commit fd167cd, 2026-12-24 (before the tune bench was added to
-the configuration): verdict SIGNOFF PASS, 5 of 5 rows met, 274 s on 8
-cores. vco_core and var_net from their extraction, the other blocks from
-their schematics.
+The target draws and extracts vco_core and var_net when they are out of
+date, then runs `signoff run benches/crossings.toml --out build/crossings`,
+the tune sweep included, at all four crossings. It takes no CORNER, VDD or
+TEMP.
+
+The figures below come from commit fd167cd, 2026-12-24, when the
+configuration was signoff/crossings.toml and had no tune bench yet
+(command `signoff run signoff/crossings.toml --out runs/cross`): verdict
+SIGNOFF PASS, 5 of 5 rows met, 274 s on 8 cores. vco_core and var_net were
+taken from their extraction, the other blocks from their schematics. They
+have not been run again from the new place.
 
 | crossing | process | supply V | temp C | passives |
 |---|---|---|---|---|
@@ -30,8 +38,8 @@ their schematics.
 The tune sweep, the one bench here that is not short, was run only at
 the two crossings whose passives go with their process (ss with high, ff
 with low), where the coverage edges move the same way as at ss_hot and
-ff_cold; command `signoff sim signoff/crossings.toml tune --corner NAME`,
-same commit:
+ff_cold; command `signoff sim signoff/crossings.toml tune --corner NAME`
+(now `signoff sim benches/crossings.toml tune --corner NAME`), same commit:
 
 | figure | limit | ss_cold_hv | ff_hot_lv |
 |---|---|---|---|
