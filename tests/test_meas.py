@@ -104,7 +104,7 @@ def test_cases_match_generator(tmp_path):
     g.generate(tmp_path)
     made = sorted(p.relative_to(tmp_path) for p in tmp_path.rglob("*") if p.is_file())
     stored = sorted(p.relative_to(CASES) for p in CASES.rglob("*")
-                    if p.is_file() and p.name != "README.md")
+                    if p.is_file() and p.name != "README.md" and "refrun" not in p.parts)
     assert made == stored
     for rel in made:
         assert (tmp_path / rel).read_bytes() == (CASES / rel).read_bytes(), rel
