@@ -14,7 +14,7 @@ xmn1 nx nx vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=2 nf=40
 xmn2 r nx vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=2 nf=40
 + ad=46.4 as=48.72 pd=331.6 ps=348.18
 
-* reference, 8 units at 200 uA: pb relaxes in about 8 ns
+* reference, 8 units at 200 uA: four times the pin's gm on pb
 xmr dr pb vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.75 nf=48
 + ad=27.84 as=29.0 pd=205.92 ps=214.5
 * r_a 1.5 kohm: m_ref vsd near the tail's
@@ -54,7 +54,7 @@ xrle vdd sl vss sky130_fd_pr__res_high_po_1p41 l=3.13
 * own n-well on sl: no body effect against m_ref
 xml ltop lg sl sl sky130_fd_pr__pfet_01v8 w=960 l=0.75 nf=240
 + ad=139.2 as=140.36 pd=1483.2 ps=1488.1
-* gate filter 200 kohm, 9 pF: pole near 90 kHz
+* gate filter 200 kohm, 9 pF: mirror noise at 1 MHz
 xrf r lg vss sky130_fd_pr__res_high_po_0p35 l=199.5
 xcf1 lg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf2 lg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
