@@ -19,7 +19,7 @@ xcc1 gp1 outn sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xcc2 gp2 outp sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * gate bias at 0.4 of tank common mode: tail headroom at ss_cold
-* 6 + 4 kohm: about 3 ns bias time constant
+* 6 + 4 kohm: light tank load, quick bias
 xr1a outn gp1 vss sky130_fd_pr__res_high_po_0p69 l=11.62
 xr1b gp1 vss vss sky130_fd_pr__res_high_po_0p69 l=7.38
 xr2a outp gp2 vss sky130_fd_pr__res_high_po_0p69 l=11.62
