@@ -269,8 +269,8 @@ the run above:
   so it adds no DC load to the charge pump; no bench measures its DC
   current (gate leakage).
 - **Settling of vctrl.** With vctrl through the filter's last section,
-  vctrl and the varactor gates settle with a time constant of about
-  27 ns after the oscillation starts (the enable step kicks vctrl
+  vctrl and the varactor gates settle after the oscillation starts with
+  the time constant given under Settling (the enable step kicks vctrl
   through the varactors; failure notes, "Benches with the loop
   filter").
 - **Supply.** Pushing at Vctrl 0.8 V is at most 42.3 MHz/V (ss_cold,
@@ -359,12 +359,14 @@ reports Kvco from 224 to 341 MHz/V (max/min 1.5) over 5.45-5.95 GHz and
   after extraction").
 - **Ladder at 1.0 mA, always on.** 1.0 mA through a fifth of the
   resistance (five equal units in parallel a step, so the tap ratios
-  hold) instead of 0.2 mA, so the taps settle in a few ns instead of
-  about 55 ns (failure notes, "Frequency settling"); the ladder leg has its own mirror leg, gate
-  filtered (about 90 kHz), and stays on with en = 0, so the taps need no
+  hold) instead of 0.2 mA, so the taps settle several times faster than
+  the 55 ns they took at 0.2 mA (failure notes, "Frequency settling";
+  today's figure under Settling). The ladder leg has its own mirror leg,
+  its gate filtered, and stays on with en = 0, so the taps need no
   precharge (review R7).
 - **Tail mirror.** The 50 uA reference is copied x4 into an 8-unit
-  reference so the tail gate settles in about 5 ns; the tail is 184 units
+  reference, which drives the tail gate with four times the pin's gm
+  (its settling under Settling); the tail is 184 units
   (4.5 mA) with a 600 um enable switch in its drain, doubled to hold
   pushing at ss_cold (79 to 42.3 MHz/V); a driven dummy on the tail gate
   cancels the enable kick (failure notes, "tail_mirror").
@@ -380,13 +382,46 @@ by the slowest bias time constant, agreeing within 1e-4 with the
 projected drift within 1e-4). The slowest node that moves when the
 oscillation starts is a varactor gate: R_g (C_c + C_gate) is 8-11 ns over
 the corners; the tune bench states 12 ns. Where vctrl comes through the
-filter section (startup, duty, pushing), r3 times c3 and the pin's
-capacitance, with the gate resistors behind it, settles in about 27 ns;
-those benches state 30 ns. The ladder taps settle in a few ns at 1.0 mA,
-the tail gate node in about 5 ns, the core's PMOS gate bias in about
-4.4 ns, the buffer's self-bias in about 5 ns; the bank's off nodes follow
-the tank's common mode with no settling. The ladder leg's gate filter
-(about 1.8 us) settles once at power-up; the leg stays on with en = 0.
+filter section (startup, duty, pushing), vctrl and the gates settle
+together through r3 into c3 and the pin's capacitance, with the gate
+resistors behind it; those benches state 30 ns. The bank's off nodes
+follow the tank's common mode with no settling. The ladder leg stays on
+with en = 0, so its gate filter settles once, at power-up.
+
+| node | tt | ss_cold | ss_hot | run |
+|---|---|---|---|---|
+| vctrl and the varactor gates through the filter section (500 ohm, 20 pF) | 26.0 ns | 27.5 ns | | A |
+| tail gate pb | 11.1 ns | 11.3 ns | 12.6 ns | B |
+| ladder taps | 7.5 ns (tap 1), 7.9 ns (top) | | | B |
+| core PMOS gate bias | 2.0 ns | | 2.6 ns | B |
+| buffer self-bias | 2.8 ns | 2.2 ns | 2.7 ns | B |
+| ladder leg gate filter | 2.1 us (75 kHz) | | | C |
+
+At ss_hot the tail gate is slower than the 12 ns that the tune bench
+states. Blank cells were not run, and no node was run at ff_cold or
+ff_hot.
+
+The figures come from scratch runs of 2026-12-25 on the schematic
+netlists of commit 3db226c (vco_core and var_net without their wiring
+capacitance), each `ngspice -b DECK` on one thread with the kit's
+combined library at the corner; the decks are not committed.
+
+- **A.** The startup bench's stimulus (en at 5 ns, its kick, the filter
+  section), band 00, Vctrl 0.8 V, 250 ns in 5 ps steps. The cycle average
+  of vctrl and of the gates g0p and g3p after 60 ns is fitted to one
+  exponential.
+- **B.** The tune bench's stimulus (Vctrl 0.8 V stiff, band 00, kick at
+  t = 0). Once the oscillation has settled a small current step goes into
+  the node: 4 uA into pb at 80 ns, 10 uA into the PMOS gate gp1 at 150 ns,
+  0.2 uA into the buffer's self-bias node at 185 ns, 10 uA into tap 1 at
+  80 ns. The cycle average's difference from the same run without the
+  step is fitted to one exponential.
+- **C.** The operating point at tt, band 00, Vctrl 0.8 V, not oscillating,
+  and an .ac of the node's impedance with a current injected there;
+  the time constant is 1/(2 pi f) at the 3 dB point. The ladder leg's
+  gate gives 200.8 kohm and 10.5 pF. The same run agrees with B on pb
+  (440 ohm and 24 pF, 10.6 ns), on the PMOS gate (2.41 kohm and 0.83 pF,
+  2.0 ns) and on the taps (7.0 to 7.6 ns).
 
 ## Layout
 
@@ -398,8 +433,14 @@ the tank's common mode with no settling. The ladder leg's gate filter
 From `make layout` on commit 5abaae7 (the layout scripts are unchanged
 from commit 70cf3a9 to 3c6277e): the area is the gds's bounding box, the
 capacitance the sum of the capacitors of Magic's extraction that are not
-devices. DRC and LVS (netgen) are run by signoff's analog configuration
-of each block; their results are not in the CI run read here.
+devices.
+
+DRC (the kit's KLayout deck and Magic's full rules) and LVS (netgen) are
+checks of signoff's analog configuration of each block, signoff/vco_core.toml
+and signoff/var_net.toml. `make test` runs both before the whole
+oscillator and stops on a failure. In the clean-clone CI run of commit
+93368ab both gave SIGNOFF PASS, and the planted layout slip
+core_mim_via_missing failed LVS as it should.
 
 ![vco_core layout, layout scripts of commit 70cf3a9](layout_vco_core.png)
 
