@@ -76,7 +76,9 @@ its cause:
   start-up; pb (about 11 pF) fed by the 50 uA reference diode (0.5 mS)
   relaxed with about 20 ns and moved the frequency by about 15 ppm for
   100 ns. Fix: the pin's 50 uA is copied x4 into a 4-unit reference at
-  200 uA: four times the gm, about 5 ns. The nfet mirror of that copy first
+  200 uA, four times the gm. Doubling the tail since ("tail_mirror:
+  pushing 79 MHz/V at ss_cold") doubled pb's capacitance, so pb is slower
+  again (datasheet, Settling). The nfet mirror of that copy first
   ran out of saturation at ss_cold (its drain sits only 0.25 V up; 176 uA
   instead of 200); it is now a 320/2 nfet_01v8_lvt pair (188 uA there,
   tail 2.70 mA).
@@ -183,7 +185,8 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
 - Seen: with vctrl through the filter's last section (500 ohm, 20 pF),
   the frequency windows spaced by 12 ns did not agree in startup, duty and
   pushing; a 250 ns run (band 00 at 0.8 V, tt and ss_cold, scratch) showed
-  vctrl and the gates settling with about 27 ns.
+  vctrl and the gates settling more than twice as slowly (their time
+  constant: datasheet, Settling).
 - Cause: r3 times c3 plus the pin's own capacitance (bench cin), with the
   gate resistors behind it.
 - Fix: those three benches state 30 ns as their slowest time constant;
@@ -221,7 +224,9 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   ladder leg left at 20 units). Core bench: tail Vsd 0.357 V at ss_cold,
   conductance 15.23 mS at ss_hot and 14.93 at ff_hot.
 - Left: the tail's area doubles (schematic block, not drawn yet), and its
-  drain capacitance on the tail node grows.
+  drain capacitance on the tail node grows. pb's capacitance doubles with
+  it and the tail gate settles more slowly; at ss_hot it is slower than
+  the 12 ns that the tune bench states (datasheet, Settling).
 
 ## tune: a settled point failed the settling rule
 - Seen: band 00 at 0.35 V, ff_cold, failed as not settled: windows at
