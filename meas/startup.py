@@ -16,7 +16,8 @@ Per run, with vd = v(outp) - v(outn) and T its mean period over the last
             stamps), settled by meas.core's rule with tolerance 1e-2: three
             windows with ends max(tau, 20 ns) apart, all after enable;
   t90       first time the envelope reaches 0.9 final after enable (linear
-            between stamps), less t_en; read up to about half a period late.
+            between stamps), less t_en; read a quarter to three quarters of
+            a period late on a linear rise.
 A run fails if: final < A (--amp-floor-v, differential, half the computed
 amplitude); the final amplitude is not settled; the envelope at enable
 (stamps k = 0 and 1, which hold the kick) is not below 0.1 final; the
@@ -45,9 +46,13 @@ def points_arg(text):
     for item in text.split(","):
         try:
             b, v = item.split(":")
-            out.add((int(b), float(v)))
+            point = (int(b), float(v))
+            if not np.isfinite(point[1]):
+                raise ValueError
+            out.add(point)
         except ValueError:
-            raise argparse.ArgumentTypeError(f"bad point '{item}' (want B:V)") from None
+            raise argparse.ArgumentTypeError(f"bad point '{item}' (want B:V, V a finite"
+                                             f" number)") from None
     return out
 
 
