@@ -5,12 +5,16 @@ One row for each finding of the project's design review. R1 to R10 are in
 its section "Design review of the plan". Cases 1 to 4 come from the second
 review of the plan, filed as the issue "Cases from a second review of the
 plan", and section "Review of the first cut" refers to them. F1 to F8 are in
-"Review of the first cut" and G1 to G5 in "Review of the revised plan".
-Severity: blocking if the finding makes a locked row fail or hides a
+"Review of the first cut", G1 to G5 in "Review of the revised plan", H1 to
+H16 in "Review of the finished design" and J1 to J5 in "Review of revision
+3". Severity: blocking if the finding makes a locked row fail or hides a
 failure; major if it hides a hazard from the user or makes a check unable
 to fail; minor for style and documents. "Covered by" names the benches,
 sign-off rows, [[fault]] entries and tests as read in the repository; a
-figure names the run that made it. "open" says what is missing.
+figure names the run that made it. "open" says what is missing. For H1 to
+H16 and J1 to J5 it gives the status instead: "in progress in this issue"
+for a repair under way in the issue "CI at half its cost", or "not built
+yet" with the signoff/pending key that will list it.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +102,14 @@ figure names the run that made it. "open" says what is missing.
        leg's gate is filtered and the leg stays on with en = 0. Noise
        budget split again. ``ready`` must count the ladder's settling.
      - Bench pnoise (tank, gate and tap terms; stretch row
-       ``phase_noise``). Bench startup, row ``startup``. ``ready``: not
-       built: see signoff/pending.
+       ``phase_noise``). Bench startup, row ``startup``. ``ready``:
+       rtl/alyon_ctrl.sv raises it 200 ns after enable or a band change,
+       and row ``ctrl_bench`` holds it to each corner's start-up plus
+       75 ns (no failed check in the clean-clone CI run of commit
+       93368ab). The ladder leg stays on with en = 0, so an enable has no
+       ladder settling to count. Open: at power-up nothing waits for the
+       ladder leg's gate filter (datasheet, Settling); the wake of the
+       power-down mode (J2) is to count it.
    * - R8
      - A frequency was taken once the amplitude settled while the gates
        and taps were still moving, so the Kvco ratio and pushing could be
@@ -135,7 +145,7 @@ figure names the run that made it. "open" says what is missing.
        with the model's fits, the controller's flow and a third fault that
        reruns the sweep at tt; 2032 s and 258 on commit 1e41cb3 before
        them), over the 30 and 180 of the budget (signoff/pending, ci-budget; the
-       failure notes, "CI over its time budget").
+       failure notes, "CI over its time budget"). H1 carries it.
    * - Case 1
      - Off-state band switches: with the off nodes pulled to vdd, a node
        carrying most of the tank swing would peak above the kit's 1.95 V
@@ -243,9 +253,10 @@ figure names the run that made it. "open" says what is missing.
        Crossings outside CI (slow and cold at the high supply, fast and
        hot at the low supply, passives against transistors), each case
        mended into a row or listed.
-     - Bench duty, row ``duty_mismatch``: 48.67 to 50.22% over the 10
-       samples (``signoff sim ... duty``, tt, commit fd167cd). Crossings:
-       run by hand, every row met, doc/crossings.md.
+     - Bench duty, row ``duty_mismatch``: 48.86 to 50.60% over the 10
+       samples at tt on the extracted core (clean-clone CI run of commit
+       93368ab). Crossings: run by hand on commit fd167cd, every row met
+       (the document "Crossings outside the specification's corners").
    * - F7
      - The plan's flat-band rule (case 3), the C_min pad and the tail range
        were withdrawn or revised in the architecture, but their pending
@@ -303,12 +314,193 @@ figure names the run that made it. "open" says what is missing.
        corner's committed parameter file and holds ready to that corner's
        T_START_NS plus 75 ns.
    * - G5
-     - The work orders' wording could be read two ways: which points the
+     - The issues' wording could be read two ways: which points the
        model is checked on, a row that "may" exist, a target inside a
        list of gates.
      - minor
-     - Wording fixed in the work orders. The model is checked on every
+     - Wording fixed in the issues. The model is checked on every
        sweep point (G1); the pin capacitance target is a stretch row
        (``vctrl_cin_max``).
      - None needed (wording). Model rows ``model_freq``,
        ``model_committed_err`` and ``model_kvco_ratio``.
+   * - H1
+     - CI costs about 1,250 tune points: 1431 s and 122.7 CPU-minutes
+       in the review's clean-clone CI of commit 3db226c, about 150
+       minutes on a 2-core machine against CI's limit of 120.
+     - major
+     - A budget in reference runs, at most 600 of CPU and 124 of wall
+       time on 8 cores, with the split per bench and corner measured
+       before and after.
+     - In progress in this issue.
+   * - H2
+     - The var_net ladder's 1.0 mA runs through single via2 stacks,
+       about twice the kit's rating, and vco_core's 4.5 mA through
+       two-cut via2.
+     - major
+     - Every DC path sized to the kit's per-cut and per-width rating at
+       100 C, with a table in the datasheet.
+     - Not built yet: pending key ``current-ratings``.
+   * - H3
+     - The model gives a zero-width clk_p edge at enable, a clock for
+       an unknown band code or en, and oscillates at vdd = 0.
+     - major
+     - Unknown or out-of-range inputs give unknown clocks, no
+       zero-width edge, a model bench case each.
+     - Not built yet: pending key ``model-unknown-inputs``.
+   * - H4
+     - The datasheet says the model runs in Verilator, and ``verilator
+       --lint-only`` fails on it (WIDTHEXPAND, ZERODLY).
+     - major
+     - Lint clean, or claim only Icarus. CI runs what is claimed.
+     - Not built yet: pending key ``model-lint``.
+   * - H5
+     - The flow bench reads only error lines: slew, capacitance and
+       fanout violators pass unread, one typical SPEF serves both
+       corners unstated, and a stale run folder is only checked to
+       exist.
+     - major
+     - Violation counts as figures with rows at zero, parasitics per
+       corner stated, a stale or missing report fails.
+     - Not built yet: pending key ``flow-violation-counts``.
+   * - H6
+     - 29 of 51 single-line mutants of meas/ pass every test. A sweep
+       table cut inside its last number still gives model figures, and
+       a NaN Vctrl ends in a traceback.
+     - major
+     - Known-answer tests for each kind of mutant; truncated tables
+       fail.
+     - In progress in this issue.
+   * - H7
+     - No power-down: with en = 0 the IP draws 1.45 mA, the reference
+       and the ladder leg (bench idd, clean-clone CI run of commit
+       93368ab).
+     - major
+     - A pd pin and mode.
+     - Not built yet: pending key ``power-down``.
+   * - H8
+     - The fault bank_bit0_size reruns the tune sweep at tt, about 25
+       CPU-minutes.
+     - major
+     - Faults aimed at short benches or one-corner rows of a few
+       transients.
+     - In progress in this issue.
+   * - H9
+     - signoff/crossings.toml is a configuration in signoff/ that CI
+       does not run, while the check reads every configuration there.
+     - major
+     - Move it out of signoff/, or run it.
+     - In progress in this issue.
+   * - H10
+     - Documents disagree or name no run: time constants with two
+       values each, this table's F6 figures and R7 stale, DRC and LVS
+       claimed in the README for a run where the datasheet said they
+       were not in it, the iref pin voltage from an unnamed scratch
+       run, "the work order" in project files.
+     - minor
+     - One value a constant, every figure with its run, the project's
+       own terms.
+     - In progress in this issue. Done: the bias time constants once,
+       in the datasheet's Settling, with the runs that gave them; F6
+       and R7 with their run; the datasheet and the README agree on DRC
+       and LVS; no "work order" in doc/ or in the README's own text.
+       Open: the varactor gates' time constant, whose resistors are
+       changing in this issue; the iref pin voltage until a bench
+       prints it; "the work order" in comments and one row's
+       description in signoff/.
+   * - H11
+     - layout/merge_fingers.py keys devices by name alone and copies
+       '+' continuation lines as they are, so two subcircuits with
+       equal device names would merge wrongly.
+     - major
+     - Key by subcircuit, read continuations, a test.
+     - Not built yet: pending key ``merge-fingers-key``.
+   * - H12
+     - The datasheet leaves a PLL designer to simulate: no worked loop
+       filter, no phase noise at other offsets, no iref or inductor
+       tolerance, no clock edge rate or skew, no pin direction.
+     - minor
+     - The PLL pages.
+     - Not built yet: pending key ``pll-pages``.
+   * - H13
+     - The phase-noise estimate's FM terms are upper bounds (the whole
+       Kvco times the largest gate or tap noise; the tap term uses ltop
+       though segment 3 is off at 0.8 V), so the stretch row's figure
+       is pessimistic by an unknown amount.
+     - minor
+     - A per-segment estimate.
+     - Not built yet: pending key ``pnoise-per-segment``.
+   * - H14
+     - House style: most netlist comments are sentences with colon
+       chains, every netlist and Tcl script opens with a summary, the
+       duty deck carries an essay, the datasheet opens with provenance.
+     - minor
+     - A style pass on each file the next issues touch.
+     - Not built yet: a style pass on each file that the next issues
+       touch. Nothing checks it; only reading keeps it (F4).
+   * - H15
+     - A newcomer's first commands: ``make test`` stops without pytest;
+       ``make tune`` runs at TEMP=500, drops an empty TEMP, starts with
+       PDK_ROOT unset and empties the last run for a refused corner;
+       ``make pnoise-est`` never says estimate; ``make model-check`` at
+       tt rewrites the committed file's last digits.
+     - major
+     - ``make test`` installs what it needs as .ci/run does; the
+       targets refuse a bad corner, supply, temperature or a missing
+       kit before any run; each target prints its labelled figures; a
+       model check leaves the tree clean unless the parameters moved
+       beyond their printed digits.
+     - In progress in this issue.
+   * - H16
+     - The datasheet leaves a PLL designer to guess the sign of Kvco
+       and so the charge pump's polarity, the supply and standby
+       currents at corners other than tt, and how to choose a band.
+     - minor
+     - With the PLL pages.
+     - Not built yet: pending key ``pll-pages``.
+   * - J1
+     - The listed levers do not reach 150 CPU-minutes: 19 points with
+       75 ns holds is about 77 CPU-minutes of tune, the other benches
+       about 60, an oscillating wake bench 57 more, and a
+       tenth-of-margin error budget would lengthen the holds.
+     - major
+     - The wake check in CI is bias-only and the oscillating wake a
+       make target; settling errors stay well inside the least margin;
+       the measured split comes first; ci-budget stays pending with the
+       best figure if the budget is still missed.
+     - In progress in this issue, with H1.
+   * - J2
+     - The wake figures were wrong: the ladder leg's gate filter is
+       slower than the 1.8 us stated, pb takes about 260 ns to settle
+       within 10 mV, and a bypass of 30 to 300 ns leaves the wake at 9.9
+       to 16.5 us (the review's scratch checks).
+     - major
+     - The bypass holds at least 600 ns at ss_cold, timed by the
+       controller through a pin or by an internal delay sized for the
+       slowest corner; a bias-only wake run sweeps it.
+     - Not built yet: pending key ``power-down``. The datasheet's
+       Settling now gives the filter's time constant at tt from a
+       scratch run on commit 3db226c, in line with this finding.
+   * - J3
+     - pd never reached clk_buf: with en = 1 and pd = 1 the buffers'
+       first stages sit at their trip points, 0.38 mA at tt and 1.24 mA
+       at ff_hot.
+     - major
+     - clk_buf gains pd.
+     - Not built yet: pending key ``power-down``.
+   * - J4
+     - Appending pd breaks every instance in one step: ngspice rejects
+       the calls, the model bench's ``.*`` connection fails in Icarus
+       and leaves every tune row unmeasured, and the controller bench
+       leaves pd at z.
+     - blocking
+     - pd is the last port of every subcircuit that takes it, and one
+       landing updates every deck and both SystemVerilog benches.
+     - Not built yet: pending key ``power-down``.
+   * - J5
+     - The model would give unknown clocks through a whole sleep, where
+       the circuit holds them low.
+     - major
+     - pd = 1 gives clocks at 0 whatever en, iref, b1 and b0 are;
+       unknown clocks only when pd is unknown, or when pd = 0 and
+       another input is.
+     - Not built yet: pending key ``power-down``.
