@@ -37,7 +37,7 @@ model/alyon_vco.sv is the real-number SystemVerilog model with the top
 cell's ports and one committed parameter file a corner; rtl/alyon_ctrl.sv
 is the controller on the PLL's 100 MHz reference (synchronised enable and
 band requests, ready 200 ns after either), taken through OpenROAD by
-flow/. The datasheet (doc/datasheet.md) is the reference manual.
+flow/. The datasheet in doc/ is the reference manual.
 
 ## Results
 
@@ -113,9 +113,11 @@ Controller through OpenROAD (bench flow): 0 routing violations, worst slack 0.63
 Planted faults, each caught in this run: ctrl_ready_early (ctrl_bench,
 90 failed checks), tail_switch_polarity (core_gneg_ss_hot, -0.08 mS at
 ss_hot), bank_bit0_size (coverage_overlap_tt, -110.4 MHz); and in
-vco_core's analog configuration core_mim_via_missing (LVS). Both analog
-configurations, vco_core and var_net, gave SIGNOFF PASS (DRC, LVS,
-extraction and their rows). The two stretch targets missed, phase noise
+vco_core's analog configuration core_mim_via_missing (LVS). Before the
+whole oscillator, `make test` runs the analog configurations of vco_core
+and var_net (DRC in the kit's KLayout deck and Magic, LVS in netgen,
+extraction and each block's row) and stops on a failure; both gave
+SIGNOFF PASS. The two stretch targets missed, phase noise
 and the vctrl pin's capacitance, are printed and gate nothing.
 
 Open rows and their reasons: signoff/pending, which CI prints.
@@ -133,8 +135,9 @@ to 1.5 V (26 points a band) and the coverage and Kvco-ratio figures;
 
     make test
 
-runs the measurement code's tests, the lock check and the whole sign-off
-run (what CI runs). These take the same CORNER, VDD and TEMP options:
+runs the measurement code's tests, the lock check, the drawn blocks' DRC,
+LVS and extraction, and the whole sign-off run (what CI runs). These take
+the same CORNER, VDD and TEMP options:
 
     make model-check CORNER=ss VDD=1.71 TEMP=-20   # fits the model at that corner, writes model/alyon_vco_ss_cold.svh
     make pnoise-est                                # phase noise at 1 MHz, a Leeson estimate from .noise
