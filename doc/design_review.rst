@@ -395,18 +395,20 @@ yet" with the signoff/pending key that will list it.
        values each, this table's F6 figures and R7 stale, DRC and LVS
        claimed in the README for a run where the datasheet said they
        were not in it, the iref pin voltage from an unnamed scratch
-       run, "the work order" in project files.
+       run, limits named after the issue that set them instead of as
+       the specification's.
      - minor
      - One value a constant, every figure with its run, the project's
        own terms.
      - In progress in this issue. Done: the bias time constants once,
        in the datasheet's Settling, with the runs that gave them; F6
        and R7 with their run; the datasheet and the README agree on DRC
-       and LVS; no "work order" in doc/ or in the README's own text.
-       Open: the varactor gates' time constant, whose resistors are
-       changing in this issue; the iref pin voltage until a bench
-       prints it; "the work order" in comments and one row's
-       description in signoff/.
+       and LVS; limits named as the specification's in doc/ and in the
+       README's own text. Open: the varactor gates' time constant,
+       whose resistors are changing in this issue; the iref pin voltage
+       until a bench prints it; the issue's name for a limit in
+       comments and one row's description in signoff/, which the
+       README's results table copies.
    * - H11
      - layout/merge_fingers.py keys devices by name alone and copies
        '+' continuation lines as they are, so two subcircuits with
