@@ -1,11 +1,12 @@
 """Tuning curves: coverage, overlap, Kvco ratio and amplitude of the four bands.
 
-Usage: python3 -m meas.tune DIR --tau-ns T [--table FILE]
+Usage: python3 -m meas.tune DIR --tau-ns T [--grid ci|full] [--table FILE]
 
 Reads DIR/tune_b{B}_v{V}.dat (time, v(outp), v(outn)) for band codes B = 0..3
-(b1b0 as an integer, 0 the highest band) and every Vctrl of the grid 0.20 to
-1.40 V in 50 mV steps plus 1.50 V (26 points a band); a missing, repeated or
-off-grid point fails. Each point's frequency is taken only once settled
+(b1b0 as an integer, 0 the highest band) and every Vctrl of the grid; a
+missing, repeated or off-grid point fails. Grid ci (the default, 19 points a
+band): 0.30, 0.40, 0.50 to 1.20 V in 50 mV steps, 1.30, 1.40. Grid full (26
+points, the specification's sweep): 0.20 to 1.40 V in 50 mV steps and 1.50. Each point's frequency is taken only once settled
 (meas.core: three 20-cycle windows spaced max(tau, 20 cycles), agreement and
 projected drift within 1e-4); amplitude per side is half the peak-to-peak of
 v(outp) and of v(outn) over the last window. With --table FILE the
@@ -29,7 +30,11 @@ from .core import tank_point
 from .wave import MeasError, read_wrdata
 
 BANDS = (0, 1, 2, 3)
-GRID = tuple(round(0.20 + 0.05 * k, 2) for k in range(25)) + (1.50,)
+GRIDS = {
+    "ci": (0.30, 0.40) + tuple(round(0.50 + 0.05 * k, 2) for k in range(15)) + (1.30, 1.40),
+    "full": tuple(round(0.20 + 0.05 * k, 2) for k in range(25)) + (1.50,),
+}
+GRID = GRIDS["ci"]
 COVER = (0.30, 1.40)        # coverage, overlap and monotonic check
 KVCO = (0.50, 1.20)         # Kvco ratio range
 
@@ -73,8 +78,8 @@ def coverage(f_by_band, volts):
     return float(allf.min()), float(allf.max()), float(overlap)
 
 
-def measure(d, tau, table=None):
-    files = cli.band_volt_files(d, "tune", {(b, v) for b in BANDS for v in GRID})
+def measure(d, tau, table=None, grid=GRID):
+    files = cli.band_volt_files(d, "tune", {(b, v) for b in BANDS for v in grid})
     points, errors = {}, []
     for key in sorted(files):
         try:
@@ -85,16 +90,16 @@ def measure(d, tau, table=None):
     if errors:
         raise MeasError("\n".join(errors))
 
-    volts = np.array(GRID)
+    volts = np.array(grid)
     f_by_band, ratios, failures = {}, {}, []
     for b in BANDS:
-        f = np.array([points[(b, v)].f for v in GRID])
+        f = np.array([points[(b, v)].f for v in grid])
         f_by_band[b] = f
         lines = [f"band {b} (b1b0 {b:02b}), tau {tau * 1e9:g} ns",
                  " Vctrl V   f GHz      Kvco MHz/V  amp_p V  amp_n V  spread ppm  proj ppm"]
-        for i, v in enumerate(GRID):
+        for i, v in enumerate(grid):
             p = points[(b, v)]
-            kv = "" if i == 0 else f"{(f[i] - f[i - 1]) / (v - GRID[i - 1]) / 1e6:9.1f}"
+            kv = "" if i == 0 else f"{(f[i] - f[i - 1]) / (v - grid[i - 1]) / 1e6:9.1f}"
             lines.append(f" {v:5.2f}     {p.f / 1e9:.6f}  {kv:>10s}  {p.amp_p:7.4f}"
                          f"  {p.amp_n:7.4f}  {p.settling.spread * 1e6:10.2f}"
                          f"  {p.settling.projected * 1e6:8.2f}")
@@ -113,7 +118,7 @@ def measure(d, tau, table=None):
         with open(table, "w") as out:
             out.write("band,vctrl_v,f_hz\n")
             for b in BANDS:
-                for v, f in zip(GRID, f_by_band[b]):
+                for v, f in zip(grid, f_by_band[b]):
                     out.write(f"{b},{v:.2f},{f:.6f}\n")
 
     f_low, f_high, overlap = coverage(f_by_band, volts)
@@ -131,9 +136,11 @@ def main(argv=None):
         ap.add_argument("dir", type=cli.directory, help="run folder with tune_b{B}_v{V}.dat")
         ap.add_argument("--tau-ns", type=cli.positive, required=True,
                         help="slowest bias time constant of the design, ns")
+        ap.add_argument("--grid", choices=sorted(GRIDS), default="ci",
+                        help="sweep grid: ci (19 points a band) or full (26)")
         ap.add_argument("--table", help="also write the frequencies here (band,vctrl_v,f_hz)")
         a = ap.parse_args(argv)
-        return measure(a.dir, a.tau_ns * 1e-9, a.table)
+        return measure(a.dir, a.tau_ns * 1e-9, a.table, GRIDS[a.grid])
     return cli.run("meas.tune", body, argv)
 
 

@@ -75,8 +75,8 @@ def assert_fails(result, *words):
         assert w in err, f"{w!r} not in stderr:\n{err}"
 
 
-def tune(d, tau=g.TUNE_TAU_NS):
-    return run("meas.tune", d, "--tau-ns", tau)
+def tune(d, tau=g.TUNE_TAU_NS, grid="full"):
+    return run("meas.tune", d, "--tau-ns", tau, "--grid", grid)
 
 
 TUNE_FIGS = {"f_low_ghz", "f_high_ghz", "overlap_mhz", "kvco_ratio", "amp_min_v"}
@@ -632,3 +632,81 @@ def test_pnoise_bad_noise_file_fails(tmp_path, overlay):
 @pytest.mark.parametrize("name", ["pn_noise_g3.dat", "pn_noise_t1.dat", "pn_v0.825.dat"])
 def test_pnoise_missing_file_fails(tmp_path, name):
     assert_fails(pnoise(compose(tmp_path, "pnoise", drop=[name])), name, "cannot read")
+
+
+# ----------------------------------------------------------------------------
+# CI's grid and the stepped sweep's cut into holds
+
+CI_GRID = (0.30, 0.40) + tuple(round(0.50 + 0.05 * k, 2) for k in range(15)) + (1.30, 1.40)
+
+
+def ci_subset(tmp_path):
+    d = tmp_path / "ci"
+    d.mkdir()
+    for f in (CASES / "tune").iterdir():
+        v = float(f.stem.split("_v")[1])
+        if any(abs(v - x) < 1e-6 for x in CI_GRID):
+            shutil.copy(f, d / f.name)
+    return d
+
+
+def test_tune_ci_grid_keeps_edges_overlap_and_kvco(tmp_path):
+    full = tune(CASES / "tune")
+    ci = tune(ci_subset(tmp_path), grid="ci")
+    assert full[0] == 0 and ci[0] == 0, ci[3]
+    for name in ("f_low_ghz", "f_high_ghz", "overlap_mhz", "kvco_ratio"):
+        assert ci[1][name] == full[1][name], name
+    assert ci[1]["amp_min_v"] >= full[1]["amp_min_v"]
+
+
+def test_tune_ci_grid_refuses_a_full_grid_point(tmp_path):
+    d = ci_subset(tmp_path)
+    shutil.copy(CASES / "tune" / "tune_b0_v0.35.dat", d)
+    assert_fails(tune(d, grid="ci"), "not an expected point")
+
+
+def test_tune_ci_grid_needs_every_point(tmp_path):
+    d = ci_subset(tmp_path)
+    (d / "tune_b3_v1.3.dat").unlink()
+    assert_fails(tune(d, grid="ci"), "missing")
+
+
+def stepped(tmp_path, holds, t_end=None):
+    """A record of 1 ps rows to t_end and its schedule of (vctrl, t0, t1)."""
+    t_end = t_end if t_end is not None else holds[-1][2]
+    t = np.arange(0, round(t_end / 1e-12) + 1) * 1e-12
+    rec = tmp_path / "tune_band.dat"
+    rec.write_text(" time outp outn\n" + "".join(f" {x:.8e} {math.sin(x * 1e10):.4e}"
+                                                  f" {-math.sin(x * 1e10):.4e}\n" for x in t))
+    sch = tmp_path / "schedule.csv"
+    sch.write_text("vctrl_v,t_start_s,t_end_s\n" + "".join(f"{v},{a},{b}\n" for v, a, b in holds))
+    return rec, sch
+
+
+def test_split_cuts_each_hold(tmp_path):
+    rec, sch = stepped(tmp_path, [(0.3, 0, 100e-12), (0.4, 100.5e-12, 150e-12), (0.5, 150.5e-12, 300e-12)])
+    rc, figs, out, err = run("meas.split", rec, sch, tmp_path / "tune_b2")
+    assert rc == 0, err
+    rows = {v: (tmp_path / f"tune_b2_v{v}.dat").read_text().splitlines() for v in ("0.30", "0.40", "0.50")}
+    assert [len(r) - 1 for r in rows.values()] == [101, 50, 150]
+    assert rows["0.40"][0] == " time outp outn"
+    assert float(rows["0.40"][1].split()[0]) == pytest.approx(101e-12)
+    assert float(rows["0.50"][-1].split()[0]) == pytest.approx(300e-12)
+
+
+@pytest.mark.parametrize("holds, t_end, words", [
+    ([(0.3, 0, 100e-12), (0.4, 90e-12, 150e-12)], None, "before the previous one ends"),
+    ([(0.3, 0, 100e-12), (0.3, 100e-12, 150e-12)], None, "held twice"),
+    ([(0.3, 0, 100e-12), (0.4, 100e-12, 150e-12)], 120e-12, "before the last hold's end"),
+    ([(0.3, 50e-12, 40e-12)], 100e-12, "at or before its start"),
+    ([(0.3, 0, 100e-12), (0.4, 100.2e-12, 100.8e-12)], None, "fewer than two rows"),
+])
+def test_split_refuses_a_bad_schedule(tmp_path, holds, t_end, words):
+    rec, sch = stepped(tmp_path, holds, t_end)
+    assert_fails(run("meas.split", rec, sch, tmp_path / "tune_b0"), words)
+
+
+def test_split_refuses_a_cut_schedule(tmp_path):
+    rec, sch = stepped(tmp_path, [(0.3, 0, 100e-12)])
+    sch.write_text(sch.read_text()[:-1])
+    assert_fails(run("meas.split", rec, sch, tmp_path / "tune_b0"), "file cut")

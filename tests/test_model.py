@@ -129,7 +129,7 @@ def test_committed_files_are_whole():
 
 def test_tune_writes_the_table_the_fit_reads(tmp_path):
     rc, figs, out, err = run("meas.tune", ROOT / "tests" / "cases" / "tune", "--tau-ns", "2",
-                             "--table", tmp_path / "sweep.csv")
+                             "--grid", "full", "--table", tmp_path / "sweep.csv")
     assert rc == 0, err
     t = m.read_table(tmp_path / "sweep.csv")
     m.check_table(t)
