@@ -19,6 +19,11 @@ xdb1 b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
 vvc vf 0 0.8
 r3 vf vctrl 500
 c3 vctrl vss 20p
+* the filter's source stiff over the first 40 ns: start-up moves the
+* varactors' charge, which through r3 alone would take about 27 ns to settle
+s3 vf vctrl hold vss stiff
+vhold hold vss pwl(0 1 40n 1 40.1n 0)
+.model stiff sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
 xdut vdd vss vctrl iref en b0 b1 clk_p clk_n alyon_vco
 
@@ -148,11 +153,11 @@ while $it < 8
   set it = "$&itn"
 end
 echo "duty search: vctrl $vmid V gives $fmid Hz"
-* measured run through r3: the kick at start-up settles with about 27 ns;
-* 5 ps steps read the duty within 0.02 % of 2 ps steps (tt)
+* measured run through r3 once the oscillation is up; 5 ps steps read
+* the duty within 0.02 % of 2 ps steps (tt)
 alter r3 r=500
 alter vvc dc=$vmid
-tran 5p 200n 0 5p
+tran 5p 90n 0 5p
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 wrdata duty.dat outp outn clk_p clk_n

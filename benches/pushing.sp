@@ -20,6 +20,11 @@ xdb1 b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
 vvc vf 0 0.8
 r3 vf vctrl 500
 c3 vctrl vss 20p
+* the filter's source stiff over the first 40 ns: start-up moves the
+* varactors' charge, which through r3 alone would take about 27 ns to settle
+s3 vf vctrl hold vss stiff
+vhold hold vss pwl(0 1 40n 1 40.1n 0)
+.model stiff sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
 xdut vdd vss vctrl iref en b0 b1 clk_p clk_n alyon_vco
 
@@ -67,8 +72,7 @@ foreach band 0 1 2 3
       alter vb0 dc=$vs
       alter vb1 dc=$vs
     end
-    * the kick at start-up settles through r3 with about 27 ns
-    tran 5p 200n 0 5p
+    tran 5p 90n 0 5p
     let outp = v(xdut.outp)
     let outn = v(xdut.outn)
     wrdata push_b{$band}_{$sname}.dat outp outn
