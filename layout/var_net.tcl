@@ -49,10 +49,10 @@ foreach {k w} {0 23.37 1 12.91 2 15.04 3 21.30} {
     dev var_net_c$k sky130_fd_pr__cap_mim_m3_1 [list w $w l $w ccov +[expr {100.0 * $tw / ($w - 0.4)}]]
 }
 dev var_net_cb sky130_fd_pr__cap_mim_m3_1 {w 22.21 l 22.21 ny 4}
-dev var_net_r0 sky130_fd_pr__res_high_po_1p41 {l 3.61}
-dev var_net_r1 sky130_fd_pr__res_high_po_0p69 {l 34.0}
-dev var_net_r2 sky130_fd_pr__res_high_po_0p69 {l 25.5}
-dev var_net_r3 sky130_fd_pr__res_high_po_1p41 {l 7.62}
+dev var_net_r0 sky130_fd_pr__res_high_po_1p41 {l 1.805}
+dev var_net_r1 sky130_fd_pr__res_high_po_0p69 {l 17.0}
+dev var_net_r2 sky130_fd_pr__res_high_po_0p69 {l 12.75}
+dev var_net_r3 sky130_fd_pr__res_high_po_1p41 {l 3.81}
 dev var_net_l1 sky130_fd_pr__res_high_po_1p41 {l 8.35 nx 5}
 dev var_net_l2 sky130_fd_pr__res_high_po_1p41 {l 0.96 nx 5}
 dev var_net_l3 sky130_fd_pr__res_high_po_1p41 {l 3.57 nx 5}
@@ -140,8 +140,8 @@ set xa 22.0
 set xb 25.7
 set xv 28.05
 foreach s {-1 1} {
-    foreach {k x yc hd xr} [list 0 $xa 113.715 2.8 $xr0 3 $xa 56.0 4.805 $xr3 \
-            2 $xa 30.845 13.745 $xr2 1 $xb 17.995 17.995 $xr1] {
+    foreach {k x yc hd xr} [list 0 $xa 112.8125 1.8975 $xr0 3 $xa 54.095 2.9 $xr3 \
+            2 $xa 24.47 7.37 $xr2 1 $xb 9.495 9.495 $xr1] {
         place var_net_r$k [expr {$s * $x}] $yc
         set yg [expr {$yc - $hd}]
         set yv [expr {$yc + $hd}]
@@ -149,7 +149,7 @@ foreach s {-1 1} {
         via via1 [expr {$s * $x}] $yv 0.26 0.6
         r metal2 [expr {$s * ($x - 0.3)}] [expr {$yv - 0.3}] [expr {$s * ($xv + 0.25)}] [expr {$yv + 0.3}]
     }
-    r metal2 [expr {$s * ($xv - 0.25)}] 35.69 [expr {$s * ($xv + 0.25)}] 151.1
+    r metal2 [expr {$s * ($xv - 0.25)}] 18.69 [expr {$s * ($xv + 0.25)}] 151.1
 }
 r metal2 -28.3 150.5 28.3 151.1
 
