@@ -79,7 +79,7 @@ here. Rows with one corner name it in their reason.
 | Highest voltage on a band-bank switch node while oscillating; the kit rates nfet_01v8 at 1.95 V (second review, case 1) | at most 1.95 | 1.9052 | V | ff_hot | 0.017191 | 1.9052 | met |
 | Shipped model, the corner's committed parameter file, against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0054815 | % | ss_cold | 0.001359 | 0.0054815 | met |
 | Model's Kvco max/min over Vctrl 0.5 to 1.2 V on a 5 mV grid, worst band, typical | at most 2.2 | 1.3122 |  | tt | 1.3122 | 1.3122 | met |
-| vctrl pin capacitance at 1 MHz, greatest over Vctrl 0.3 to 1.4 V and bands 00, 11 (the work order's second target, not a gate) | at most 15 | 26.743 | pF | ss_cold | 24.318 | 26.743 | missed (stretch) |
+| vctrl pin capacitance at 1 MHz, greatest over Vctrl 0.3 to 1.4 V and bands 00, 11 (the project's own target for the loop filter, stretch, not a gate) | at most 15 | 26.743 | pF | ss_cold | 24.318 | 26.743 | missed (stretch) |
 
 Per corner, from the same run (extracted core):
 
