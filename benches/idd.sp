@@ -40,8 +40,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save vdd xdut.outp xdut.outn vdd#branch
+save vdd iref xdut.outp xdut.outn vdd#branch
 op
+* the reference pin, where the external sink must comply
+let iref_v = v(iref)
+echo "iref_pin_v = $&iref_v"
 let vdd_v = v(vdd)
 set vdd_s = "$&vdd_v"
 
