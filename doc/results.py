@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Write the README's Results section from a sign-off run.
 
-Usage: python3 doc/results.py RUN [--schematic SCH] --commit C --date D --wall S --cpu M --verdict V
+Usage: python3 doc/results.py RUN [--schematic SCH] --commit C --date D --wall S --cpu M --verdict V --budget B
 
 RUN is the spec folder of a whole `signoff run signoff/alyon.toml` (its
 table.md and values.csv); SCH, if given, the spec folder of a `signoff sim
 ... --schematic` run of the same commit's benches, shown in brackets. Replaces the README's
-text from "## Results" up to the next "## " heading.
+text from "## Results" up to the next "## " heading. B is the budget line
+that .ci/run printed, in reference runs.
 """
 
 import argparse
@@ -24,6 +25,7 @@ PER_CORNER = [
     ("kvco_ratio", "Kvco ratio", "{:.3f}"),
     ("amplitude_min", "least amplitude V", "{:.3f}"),
     ("bank_switch_vmax", "bank switch max V", "{:.3f}"),
+    ("bank_step_ratio", "bank step ratio, bit 1 over bit 0", "{:.3f}"),
     ("startup", "start-up ns", "{:.2f}"),
     ("duty", "duty %", "{:.2f}"),
     ("pushing", "pushing MHz/V", "{:.1f}"),
@@ -67,6 +69,10 @@ def bench_figures(run):
     if all(v is not None for v in cmin.values()):
         out.append("vctrl pin at 1 MHz, least capacitance over Vctrl 0.3 to 1.4 V (bench cin): "
                    + ", ".join(f"{c} {v:.1f} pF" for c, v in cmin.items()) + ".")
+    vref = {c: printed(Path(run) / "idd" / c / "run.log", "iref_pin_v") for c in CORNERS}
+    if all(v is not None for v in vref.values()):
+        out.append("iref pin at the operating point, the sink's compliance (bench idd): "
+                   + ", ".join(f"{c} {v:.3f} V" for c, v in vref.items()) + ".")
     return out
 
 
@@ -97,7 +103,7 @@ def section(a):
         "",
         f"Written by doc/results.py from the clean-clone `.ci/run` of commit {a.commit}",
         f"({a.date}): verdict {a.verdict}, {a.wall} s of wall time and {a.cpu}",
-        "CPU-minutes on 8 cores. Every row ran with vco_core and var_net",
+        f"CPU-minutes on 8 cores ({a.budget}). Every row ran with vco_core and var_net",
         "extracted (Magic, wiring capacitance) and tail_mirror, band_bank and",
         "clk_buf from their schematics; signoff's status column says \"on the",
         "schematic\" for any netlist with a schematic block, which is left out",
@@ -139,7 +145,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("run")
     ap.add_argument("--schematic")
-    for k in ("commit", "date", "wall", "cpu", "verdict"):
+    for k in ("commit", "date", "wall", "cpu", "verdict", "budget"):
         ap.add_argument("--" + k, required=True)
     ap.add_argument("--readme", default="README.md")
     a = ap.parse_args()

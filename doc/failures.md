@@ -191,6 +191,14 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   gate resistors behind it.
 - Fix: those three benches state 30 ns as their slowest time constant;
   the tune sweep keeps vctrl stiff and stays at 12 ns.
+- Later fix (commit d13bf2c, for CI's budget): duty and pushing close a
+  switch across r3 for the first 40 ns, so start-up's charge on the
+  varactors goes to the stiff source at once; from 40 ns on, the windows
+  see the real section. They state 12 ns and run 90 ns instead of 200
+  (duty 49.68% at 2399.8 MHz, tt; pushing 15.8 MHz/V, ss_hot; `signoff
+  sim` of each, scratch runs of 2026-12-25 on the tree of commit bd991f1,
+  with the gate resistors halved). startup keeps
+  30 ns: its row is the start-up itself, through the section.
 
 ## Make deleted the drawn layout
 - Seen: after `make layout`, build/layout/*.gds was gone and the
