@@ -70,7 +70,8 @@ def bench_figures(run):
         out.append("vctrl pin at 1 MHz, least capacitance over Vctrl 0.3 to 1.4 V (bench cin): "
                    + ", ".join(f"{c} {v:.1f} pF" for c, v in cmin.items()) + ".")
     vref = {c: printed(Path(run) / "idd" / c / "run.log", "iref_pin_v") for c in CORNERS}
-    if all(v is not None for v in vref.values()):
+    vref = {c: v for c, v in vref.items() if v is not None}
+    if vref:
         out.append("iref pin at the operating point, the sink's compliance (bench idd): "
                    + ", ".join(f"{c} {v:.3f} V" for c, v in vref.items()) + ".")
     return out
