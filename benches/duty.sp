@@ -60,8 +60,15 @@ alter r3 r=1m
 * band middles: 40 ns runs at 0.85 V, 20 cycles after 25 ns; the band
 * whose middle is nearest 2.4 GHz holds it. Only 01 and 10 are tried,
 * the nearest at every corner; a wrong band fails the post's frequency
-* check, never passes (failure notes, CI over its time budget)
+* check, never passes (failure notes, CI over its time budget).
+* 10's middle lies at least 130 MHz below 01's at every corner, so 01
+* within 50 MHz of 2.4 GHz is the nearer and 10 is not run
 foreach band 1 2
+  if $bandbest = 1
+    if $best < 50e6
+      break
+    end
+  end
   alter vb0 dc=0
   alter vb1 dc=0
   if $band = 1
