@@ -4,7 +4,7 @@
 * one instance a finger, as drawn: the kit puts 50 ohm of body per instance
 * junction areas as drawn, rows of 20, 8, 10 and 18 fingers
 * coupling mim top plate on the tank node, bottom plate on the gate
-* gate resistors: r_g (c_c + cox) about 4 ns at tt, 6 at ss_hot
+* gate resistors: r_g (c_c + cox) about 5 ns at tt, 6 at ss_hot
 
 * ladder, 1.0 mA from the mirror into ltop: taps 0.44, 0.54, 0.76 V at tt
 * five units a step: one geometry per step, the taps track the res corner

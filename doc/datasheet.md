@@ -379,12 +379,15 @@ reports Kvco from 224 to 341 MHz/V (max/min 1.5) over 5.45-5.95 GHz and
 ## Settling
 The frequency is taken only once settled (three 20-cycle windows spaced
 by the slowest bias time constant, agreeing within 1e-4 with the
-projected drift within 1e-4). The slowest node that moves when the
-oscillation starts is a varactor gate: R_g (C_c + C_gate) is 8-11 ns over
-the corners; the tune bench states 12 ns. Where vctrl comes through the
-filter section (startup, duty, pushing), vctrl and the gates settle
-together through r3 into c3 and the pin's capacitance, with the gate
-resistors behind it; those benches state 30 ns. The bank's off nodes
+projected drift within 1e-4). After the oscillation starts or vctrl
+steps, the varactor gates follow through R_g (C_c + C_gate), and from
+0.8 V, where segment 3 moves ltop, the ladder restores the taps (table,
+run D); the tail gate pb is the slowest node of all at ss_hot, and the
+tune bench states 12 ns. Where vctrl comes through the filter section
+(startup), vctrl and the gates settle together through r3 into c3 and
+the pin's capacitance, with the gate resistors behind it; that bench
+states 30 ns. duty and pushing hold the section's source stiff for their
+first 40 ns, so only the 12 ns nodes are left to settle. The bank's off nodes
 follow the tank's common mode with no settling. The ladder leg stays on
 with en = 0, so its gate filter settles once, at power-up.
 
@@ -396,12 +399,16 @@ with en = 0, so its gate filter settles once, at power-up.
 | core PMOS gate bias | 2.0 ns | | 2.6 ns | B |
 | buffer self-bias | 2.8 ns | 2.2 ns | 2.7 ns | B |
 | ladder leg gate filter | 2.1 us (75 kHz) | | | C |
+| frequency after a 50 mV vctrl step, below 0.8 V (the gates) | 4.2-6.4 ns | | 4.9-6.6 ns | D |
+| the same from 0.8 V (the gates and ltop) | 6.4-9.2 ns | | 8.5-10.3 ns | D |
 
 At ss_hot the tail gate is slower than the 12 ns that the tune bench
 states. Blank cells were not run, and no node was run at ff_cold or
 ff_hot.
 
-The figures come from scratch runs of 2026-12-25 on the schematic
+Runs A to C are from before the gate resistors were halved (commit
+bd991f1); only the rows of run D include that change. The figures of
+runs A to C come from scratch runs of 2026-12-25 on the schematic
 netlists of commit 3db226c (vco_core and var_net without their wiring
 capacitance), each `ngspice -b DECK` on one thread with the kit's
 combined library at the corner; the decks are not committed.
@@ -422,6 +429,12 @@ combined library at the corner; the decks are not committed.
   gate gives 200.8 kohm and 10.5 pF. The same run agrees with B on pb
   (440 ohm and 24 pF, 10.6 ns), on the PMOS gate (2.41 kohm and 0.83 pF,
   2.0 ns) and on the taps (7.0 to 7.6 ns).
+- **D.** The tune bench as CI runs it (`signoff sim signoff/alyon.toml
+  tune --corner tt` and `--corner ss_hot`, extracted core, scratch runs
+  of 2026-12-25 on commit a60106d's circuit): the frequency over 10-cycle
+  windows through a hold, less the hold's last value, fitted to one
+  exponential between 2e-3 and 3e-4 and between 3e-4 and 3e-5, in bands
+  00 and 11 at 0.55 to 0.70 V and at 0.90 and 1.20 V.
 
 ## Layout
 
@@ -529,8 +542,8 @@ that of 3c6277e, to the last digit):
 The 5 mV grid finds |Kvco| extremes between the 50 mV points, so the
 model's ratio is the larger; the 2.2 of the specification holds for both.
 The model knows only the static curve: it has no phase noise, no
-amplitude, no settling of the varactor gates after a vctrl step (8 to 11
-ns, see Settling) and no duty-cycle error.
+amplitude, no settling of the varactor gates after a vctrl step (see
+Settling) and no duty-cycle error.
 
 **make model-check.** `make model-check CORNER=ss VDD=1.71 TEMP=-20` (any
 CORNER, VDD, TEMP of `make tune`) runs the tune, startup, pushing and cin
@@ -563,8 +576,10 @@ edges later. The band holds while enabled unless a new request has passed
 its synchroniser. ready rises READY_CYCLES = 20 reference cycles (200 ns)
 after enable or after a band change, and falls at once on a band change
 or on disable: the worst start-up of the startup bench is 8.52 ns (ss_hot),
-and the varactor gates then bring the frequency within 1e-4 in about
-75 ns (8 to 11 ns time constant); twice their sum is 168 ns. Reset
+and with vctrl stiff the varactor gates then bring the frequency within
+1e-4 in about 35 ns (band 00 at 0.3 V from its operating point, ss_hot,
+run D of Settling); twice their sum is 87 ns, and the controller's bench
+keeps 75 ns after start-up as its least. Reset
 release moves only the synchronisers' first stages, so rst_n needs no
 synchroniser of its own.
 
