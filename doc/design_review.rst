@@ -292,9 +292,9 @@ yet" with the signoff/pending key that will list it.
        ``core_gneg_ss_hot``). [[fault]] core_mim_via_missing (layout
        script, fails lvs; signoff/vco_core.toml). Both caught in the
        README's CI run.
-       [[fault]] bank_bit0_size (band_bank, row ``coverage_overlap_tt``,
-       the sweep at tt alone) and ctrl_ready_early (rtl, row
-       ``ctrl_bench``).
+       [[fault]] bank_bit0_size (band_bank, row ``bank_step_ratio`` of
+       the bank bench, an ac run at each corner) and ctrl_ready_early
+       (rtl, row ``ctrl_bench``).
    * - G3
      - A real filter on vctrl in the tune sweep would set each point's
        settling, several times a point's run.
@@ -302,8 +302,10 @@ yet" with the signoff/pending key that will list it.
      - tune holds vctrl stiff, as the locked loop's filter capacitor does.
        startup, pushing and duty take the filter section. tune runs one
        process a band. A fault that reruns the sweep stays at one corner.
-     - Benches tune, startup, pushing and duty. The one fault that reruns
-       the sweep, bank_bit0_size, runs it at tt alone.
+     - Benches tune, startup, pushing and duty; tune now runs one
+       transient a band with vctrl stepped, and duty and pushing hold
+       the section's source stiff for their first 40 ns. No fault reruns
+       the sweep: bank_bit0_size is caught by the bank bench (H8).
    * - G4
      - The controller's ready count was checked at one corner only, so a
        count too short at another corner would pass.
@@ -369,7 +371,16 @@ yet" with the signoff/pending key that will list it.
      - major
      - Known-answer tests for each kind of mutant; truncated tables
        fail.
-     - In progress in this issue.
+     - Done: tests/test_meas_known.py, 46 known-answer tests, one or more
+       for each kind the issue lists (coverage edges and overlap at fixed
+       points, the monotonic check at a band's top, >= against >, least
+       samples and periods, the settling spread, the supply's current,
+       the amplitude's window, start-up's limit and window, pushing's
+       supplies and the model's pushing sign, the model error's sign and
+       the committed file's error, NaN and repeated model points, the
+       duty tolerance, tables cut inside a number or after whole rows, a
+       NaN Vctrl); all pass, no listed miss. The mutation run was not
+       repeated.
    * - H7
      - No power-down: with en = 0 the IP draws 1.45 mA, the reference
        and the ladder leg (bench idd, clean-clone CI run of commit
@@ -383,13 +394,16 @@ yet" with the signoff/pending key that will list it.
      - major
      - Faults aimed at short benches or one-corner rows of a few
        transients.
-     - In progress in this issue.
+     - Done: bank_bit0_size fails row ``bank_step_ratio`` (bench bank,
+       an ac run of band_bank at 2.4 GHz, 2 CPU-s a corner; the slip
+       gives 0.948 against 1.94-2.06).
    * - H9
      - signoff/crossings.toml is a configuration in signoff/ that CI
        does not run, while the check reads every configuration there.
      - major
      - Move it out of signoff/, or run it.
-     - In progress in this issue.
+     - Done: benches/crossings.toml, run by ``make crossings`` outside
+       CI, with its figures in doc/crossings.md.
    * - H10
      - Documents disagree or name no run: time constants with two
        values each, this table's F6 figures and R7 stale, DRC and LVS
@@ -451,7 +465,16 @@ yet" with the signoff/pending key that will list it.
        kit before any run; each target prints its labelled figures; a
        model check leaves the tree clean unless the parameters moved
        beyond their printed digits.
-     - In progress in this issue.
+     - Done (commits 1f2604f, 4e49d3b): ``make test`` makes build/ci-venv
+       with numpy and pytest as .ci/run does; the simulating targets
+       refuse a bad or empty CORNER, VDD or TEMP and a missing kit before
+       any run; ``make pnoise-est`` labels its figures as estimates; rows
+       named for tt are left out at another corner; ``meas.model
+       --model-check`` leaves the file byte for byte unless a parameter
+       moved beyond its last printed digit. ``make tune`` at tt on
+       commit a60106d's circuit (scratch run of 2026-12-25) printed the
+       four bands' tables first, then the rows, then the whole log's
+       path, which keeps the bank stress lines.
    * - H16
      - The datasheet leaves a PLL designer to guess the sign of Kvco
        and so the charge pump's polarity, the supply and standby

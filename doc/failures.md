@@ -82,9 +82,11 @@ its cause:
   ran out of saturation at ss_cold (its drain sits only 0.25 V up; 176 uA
   instead of 200); it is now a 320/2 nfet_01v8_lvt pair (188 uA there,
   tail 2.70 mA).
-- **Varactor gates** relax with 8-11 ns (R_g times C_c + C_gate, set by the
-  network's Q >= 40); they remain the slowest node, and the benches state
-  12 ns as the slowest bias time constant and run 80 ns per point.
+- **Varactor gates** relaxed with 8-11 ns (R_g times C_c + C_gate, R_g set
+  by the network's Q >= 40); they remained the slowest node, and the
+  benches state 12 ns as the slowest bias time constant and ran 80 ns per
+  point. R_g has since been halved for CI's budget ("CI over its time
+  budget", attempt 5).
 After the fixes the frequency error at band 10, 0.9 V, tt fell 403, 61,
 9.9, 1.7 ppm at 23, 41, 59, 77 ns (about 10 ns of time constant).
 
@@ -312,6 +314,102 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   one deck at once, 1.3 times). The budget needs about half of today's
   CPU time. Faster gates would need a smaller R_g, which the network's
   Q >= 40 sets, and the lock sets the sweep's five corners.
+- Attempt 5 (this issue; commits 8214a58, 2b8b8d9, a13b521, d13bf2c,
+  bd991f1, a60106d, 94aa925). The unit first: a reference run, one tune
+  point of commit 3db226c's netlists frozen in tests/cases/refrun, which
+  `.ci/run` times (least of three) before anything else. Then:
+  - CI's grid: 50 mV over the Kvco window 0.5 to 1.2 V and 100 mV outside
+    it, 0.30 and 1.40 V included (19 points a band); `make tune` keeps the
+    specification's 26.
+  - One transient a band: vctrl stepped through the grid with 0.5 ns ramps
+    (benches/tune.sh writes the schedule), each hold cut into a record of
+    its own (meas.split), so each point carries over the settled state of
+    the last and the kit is parsed four times a corner instead of 104.
+    First hold 90 ns from the operating point, then 60 ns, 8 ns more from
+    0.80 V, where segment 3's charge moves ltop and the ladder restores it,
+    and 10 ns more after a 100 mV step: 1282 ns a band against 26 x 90.
+  - The gate resistors halved (schematic and layout). The frequency now
+    follows a 50 mV step with 4.2-6.4 ns below 0.8 V and 6.4-9.2 ns from
+    it at tt, 4.9-6.6 and 8.5-10.3 ns at ss_hot (datasheet, Settling, run
+    D). 50 ns holds left 23 of 76 points at ss_hot with spreads of 1.0e-4
+    to 1.45e-4 (scratch `signoff sim ... tune --corner ss_hot`); 60 ns
+    holds settled every point, the widest spread 52 ppm (band 00 at 1.20
+    V, same run on commit a60106d). Its cost in tank loss, the benches at
+    every corner on bd991f1's circuit against 3db226c's (the runs of the
+    tables below): the network's Q at 2.4 GHz (bench cvls, describing
+    function) fell from 54-125 to 32-79 over Vctrl, the least at 0.2 V and
+    ff_hot, below the 40 that first set R_g; the least tank amplitude 0.602
+    to 0.594 V at tt and 0.559 to 0.552 V at ss_hot; start-up 8.52 to 8.65
+    ns at ss_hot, 6.70 to 6.78 ns at tt; the phase-noise estimate 0.1 to
+    0.9 dB better (-109.4 to -109.9 dBc/Hz at ff_hot), since the gate FM
+    term falls with R_g's noise.
+  - The settling tolerance stays 1e-4, from an error budget. A point's
+    error after the rule is at most 1e-4 (spread and projected drift). A
+    Kvco takes two points 50 mV apart, so its error is at most 2e-4 over
+    the relative frequency step, and the ratio's is the sum of its least
+    and greatest Kvco's. From the Kvco table of the CI run of commit
+    93368ab: in band 00 at ff_cold, the worst ratio (1.849, 19% under 2.2),
+    the least Kvco 188.4 MHz/V moves 2.72 GHz by 3.5e-3 a step and the
+    greatest 348.3 moves 2.79 GHz by 6.2e-3: 5.8% and 3.2%, 9.0% in all,
+    about half the margin; in band 11 at ff_hot, with the least Kvco of
+    all (101.7 MHz/V, ratio 1.66, 33% under 2.2), 8.7% and 5.2%, 13.9%.
+    The coverage edges take one point: 1e-4 of 2.2 GHz is 0.22 MHz,
+    against the least margin, the overlap of 11.5 MHz at ss_hot (2%). The
+    measured spreads, at most 52 ppm, are about half the bound, and the
+    last window's own error is smaller still. A tolerance of 2e-4 would
+    have allowed 18% on a margin of 19%.
+  - Faults on short benches: bank_bit0_size is caught by a new ac bench of
+    the band bank, bank, whose row holds the capacitance step of bit 1
+    over that of bit 0 to 1.94-2.06 (2 by units; 2.0002 at tt, 1.994 to
+    2.007 over the corners); the slip gives 0.948.
+  - duty and pushing: the filter section's source held stiff by a switch
+    for the first 40 ns, runs of 90 ns instead of 200 ("Benches with the
+    loop filter"); duty's probe of band 10 skipped when band 01's middle
+    lies within 50 MHz of 2.4 GHz (the middles of 01 and 10 at 0.85 V lie
+    at least 139 MHz apart at every corner in the tune of the CI run of
+    commit 8733329), a 40 ns run fewer at tt and in each sample.
+  - Looked at and not adopted: a value extrapolated from the three
+    windows' trend. On the 60 ns holds at ss_hot cut to 40, 45 and 50 ns
+    (scratch), the extrapolation from the data's decay ratio missed the
+    full hold's value by up to 45, 185 and 440 ppm, since a ratio taken
+    from steps in the noise is close to one. Merging devices: the
+    oscillator's netlist has no parallel kit devices or cells left that a
+    bench could fold without changing the circuit (the fingers are folded
+    since attempt 4).
+  - CPU seconds of each bench, fault and configuration under
+    `/usr/bin/time`, `signoff sim signoff/alyon.toml BENCH --corner C`
+    (or `signoff run` of a configuration, pytest for the unit tests):
+    before on commit 3db226c, after on the circuit of commit a60106d
+    (duty before its probe skip of 94aa925). Scratch runs of 2026-12-25 on
+    one 8-core machine, three jobs at a time beside one tune run of four
+    processes, where the reference run took 19.7 to 21.0 CPU-s; tune was
+    run at tt and ss_hot, its slowest corner, and the other three corners
+    are taken at their mean; every other bench at each corner it runs at
+    in CI. The load moved the CPU time of unchanged benches by up to 30%
+    (startup, the configurations), so a ratio near one is noise.
+
+| bench or item | CI runs it at | before: tt | before: slowest | before: CI's bill | after: tt | after: slowest | after: CI's bill | after/before |
+|---|---|---|---|---|---|---|---|---|
+| tune (ss_cold, ff_cold, ff_hot at the mean of tt and ss_hot) | 5 corners | 1950 | ss_hot 2159 | 10271 | 1074 | ss_hot 1421 | 6235 | 0.61 |
+| duty (tt: nominal and 10 mismatch samples) | 5 corners, samples at tt | 162 | ff_cold 178 | 2209 | 86 | ss_cold 139 | 1913 | 0.87 |
+| pushing | 5 corners | 351 | tt 351 | 1649 | 209 | ff_cold 218 | 983 | 0.60 |
+| startup | 5 corners | 126 | ff_cold 165 | 713 | 157 | tt 157 | 708 | 0.99 |
+| pnoise | 5 corners | 48 | ff_cold 65 | 272 | 54 | ss_cold 73 | 290 | 1.07 |
+| cvls | 5 corners | 45 | ff_hot 55 | 232 | 42 | ss_cold 50 | 227 | 0.98 |
+| cin | 5 corners | 11 | ff_cold 15 | 56 | 10 | ff_cold 16 | 59 | 1.06 |
+| cv | 5 corners | 8 | ff_cold 8 | 38 | 6 | ss_hot 8 | 36 | 0.94 |
+| bank (new) | 5 corners |  |  | 0 | 2 | tt 2 | 11 | 0.00 |
+| idd | tt | 116 | ss_cold 145 | 116 | 130 | ff_cold 133 | 130 | 1.12 |
+| core | ss_cold, ss_hot, ff_hot | 9 | ss_hot 10 | 28 | 9 | ff_cold 9 | 26 | 0.94 |
+| ctrl | once | 5 |  | 5 | 5 |  | 5 | 1.07 |
+| flow | once | 121 |  | 121 | 162 |  | 162 | 1.33 |
+| configuration vco_core | once | 38 |  | 38 | 66 |  | 66 | 1.74 |
+| configuration var_net | once | 82 |  | 82 | 108 |  | 108 | 1.32 |
+| unit tests | once | 84 |  | 84 | 152 |  | 152 | 1.80 |
+| fault tail_switch_polarity (core) | ss_hot, ff_hot |  |  | 18 |  |  | 18 | 0.99 |
+| fault ctrl_ready_early (ctrl) | once |  |  | 5 |  |  | 5 | 1.07 |
+| fault bank_bit0_size (before: tune; after: bank) | before tt, after 5 corners |  |  | 1950 |  |  | 11 | 0.01 |
+| total | | | | 17888 | | | 11145 | 0.62 |
 
 ## Model: an unconstrained fit with cancelling segments
 
