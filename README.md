@@ -131,7 +131,9 @@ on the path:
     make tune CORNER=ss VDD=1.71 TEMP=-20       # any process, supply, temperature
 
 prints the frequency, Kvco and amplitude of the four bands over Vctrl 0.2
-to 1.5 V (26 points a band) and the coverage and Kvco-ratio figures;
+to 1.5 V (26 points a band) and the coverage and Kvco-ratio figures (CI
+runs the same bench on 19 points a band: 50 mV over the Kvco window 0.5
+to 1.2 V, 100 mV outside it, 0.3 and 1.4 V included);
 
     make test
 
