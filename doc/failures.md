@@ -334,7 +334,18 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
     D). 50 ns holds left 23 of 76 points at ss_hot with spreads of 1.0e-4
     to 1.45e-4 (scratch `signoff sim ... tune --corner ss_hot`); 60 ns
     holds settled every point, the widest spread 52 ppm (band 00 at 1.20
-    V, same run on commit a60106d). Its cost in tank loss, the benches at
+    V, same run on commit a60106d). Then `.ci/run` on a clean clone of
+    commit 94aa925 (SIGNOFF FAIL): band 00 at 0.60 V, ss_cold, not
+    settled, windows at 2.628805, 2.628809 and 2.628827 GHz, the last step
+    6.8 ppm against the 5 ppm noise floor after a step of 1.3, so the
+    data's decay ratio came out above one. Cause: every step kicks the
+    ladder taps by 4 to 11 mV through the segments' charge, and the ladder
+    restores them with about 10.5 ns at ss_cold, against the gates' faster
+    approach from the other side (a scratch run of that band to 410 ns
+    with the taps' 5 ns means); each mV left on a tap is about 40 ppm.
+    Cutting the run's records to shorter holds (scratch) gave 4 such
+    failures at 55 ns and 1 at 60 at ss_cold, none at tt or ff. Fix: holds
+    of 70 ns (commit daf9b4e; `signoff sim` at ss_cold and ss_hot on it: every point settled, and where the approach turns the last step is at most 2.6 ppm, half the noise floor). Its cost in tank loss, the benches at
     every corner on bd991f1's circuit against 3db226c's (the runs of the
     tables below): the network's Q at 2.4 GHz (bench cvls, describing
     function) fell from 54-125 to 32-79 over Vctrl, the least at 0.2 V and
@@ -385,8 +396,9 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
     processes, where the reference run took 19.7 to 21.0 CPU-s; tune was
     run at tt and ss_hot, its slowest corner, and the other three corners
     are taken at their mean; every other bench at each corner it runs at
-    in CI. The load moved the CPU time of unchanged benches by up to 30%
-    (startup, the configurations), so a ratio near one is noise.
+    in CI (cvls, a design bench with no row, is not run by CI). The load
+    moved the CPU time of unchanged benches by up to 30% (startup, the
+    configurations), so a ratio near one is noise.
 
 | bench or item | CI runs it at | before: tt | before: slowest | before: CI's bill | after: tt | after: slowest | after: CI's bill | after/before |
 |---|---|---|---|---|---|---|---|---|
@@ -395,7 +407,6 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
 | pushing | 5 corners | 351 | tt 351 | 1649 | 209 | ff_cold 218 | 983 | 0.60 |
 | startup | 5 corners | 126 | ff_cold 165 | 713 | 157 | tt 157 | 708 | 0.99 |
 | pnoise | 5 corners | 48 | ff_cold 65 | 272 | 54 | ss_cold 73 | 290 | 1.07 |
-| cvls | 5 corners | 45 | ff_hot 55 | 232 | 42 | ss_cold 50 | 227 | 0.98 |
 | cin | 5 corners | 11 | ff_cold 15 | 56 | 10 | ff_cold 16 | 59 | 1.06 |
 | cv | 5 corners | 8 | ff_cold 8 | 38 | 6 | ss_hot 8 | 36 | 0.94 |
 | bank (new) | 5 corners |  |  | 0 | 2 | tt 2 | 11 | 0.00 |
@@ -409,7 +420,7 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
 | fault tail_switch_polarity (core) | ss_hot, ff_hot |  |  | 18 |  |  | 18 | 0.99 |
 | fault ctrl_ready_early (ctrl) | once |  |  | 5 |  |  | 5 | 1.07 |
 | fault bank_bit0_size (before: tune; after: bank) | before tt, after 5 corners |  |  | 1950 |  |  | 11 | 0.01 |
-| total | | | | 17888 | | | 11145 | 0.62 |
+| total | | | | 17656 | | | 10918 | 0.62 |
 
 ## Model: an unconstrained fit with cancelling segments
 
