@@ -342,18 +342,22 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
     ladder taps by 4 to 11 mV through the segments' charge, and the ladder
     restores them with about 10.5 ns at ss_cold, against the gates' faster
     approach from the other side (a scratch run of that band to 410 ns
-    with the taps' 5 ns means); each mV left on a tap is about 40 ppm.
+    with the taps' 5 ns means); each mV left on a tap is about 40 ppm
+    (an estimate: a segment's share of Kvco, about 100 MHz/V, over 2.6
+    GHz).
     Cutting the run's records to shorter holds (scratch) gave 4 such
     failures at 55 ns and 1 at 60 at ss_cold, none at tt or ff. Fix: holds
-    of 70 ns (commit daf9b4e; `signoff sim` at ss_cold and ss_hot on it: every point settled, and where the approach turns the last step is at most 2.6 ppm, half the noise floor). Its cost in tank loss, the benches at
-    every corner on bd991f1's circuit against 3db226c's (the runs of the
-    tables below): the network's Q at 2.4 GHz (bench cvls, describing
-    function) fell from 54-125 to 32-79 over Vctrl, the least at 0.2 V and
-    ff_hot, below the 40 that first set R_g; the least tank amplitude 0.602
-    to 0.594 V at tt and 0.559 to 0.552 V at ss_hot; start-up 8.52 to 8.65
-    ns at ss_hot, 6.70 to 6.78 ns at tt; the phase-noise estimate 0.1 to
-    0.9 dB better (-109.4 to -109.9 dBc/Hz at ff_hot), since the gate FM
-    term falls with R_g's noise.
+    of 70 ns (commit daf9b4e; `signoff sim` at ss_cold and ss_hot on it:
+    every point settled, and where the approach turns the last step is at
+    most 2.6 ppm, half the noise floor). Its cost in tank loss, the
+    benches at every corner on bd991f1's circuit against 3db226c's (the
+    runs of the tables below): the network's Q at 2.4 GHz (bench cvls,
+    describing function) fell from 54-125 to 32-79 over Vctrl, the least
+    at 0.2 V and ff_hot, below the 40 that first set R_g; the least tank
+    amplitude 0.602 to 0.594 V at tt and 0.559 to 0.552 V at ss_hot;
+    start-up 8.52 to 8.65 ns at ss_hot, 6.70 to 6.78 ns at tt; the
+    phase-noise estimate 0.1 to 0.9 dB better (-109.4 to -109.9 dBc/Hz at
+    ff_hot), since the gate FM term falls with R_g's noise.
   - The settling tolerance stays 1e-4, from an error budget. A point's
     error after the rule is at most 1e-4 (spread and projected drift). A
     Kvco takes two points 50 mV apart, so its error is at most 2e-4 over
@@ -391,7 +395,8 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
     `/usr/bin/time`, `signoff sim signoff/alyon.toml BENCH --corner C`
     (or `signoff run` of a configuration, pytest for the unit tests):
     before on commit 3db226c, after on the circuit of commit a60106d
-    (duty before its probe skip of 94aa925). Scratch runs of 2026-12-25 on
+    (tune with 60 ns holds, before the 70 of daf9b4e, which add 14% to
+    its simulated time; duty before its probe skip of 94aa925). Scratch runs of 2026-12-25 on
     one 8-core machine, three jobs at a time beside one tune run of four
     processes, where the reference run took 19.7 to 21.0 CPU-s; tune was
     run at tt and ss_hot, its slowest corner, and the other three corners
