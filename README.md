@@ -41,9 +41,11 @@ flow/. The datasheet in doc/ is the reference manual.
 
 ## Results
 
-Written by doc/results.py from the clean-clone `.ci/run` of commit 93368ab
-(2026-12-24): verdict SIGNOFF PASS, 2745 s of wall time and 324.2
-CPU-minutes on 8 cores. Every row ran with vco_core and var_net
+Written by doc/results.py from the clean-clone `.ci/run` of commit 4e60b6a
+(2026-12-25): verdict SIGNOFF PASS, 28.5 minutes of wall time and 200.2
+CPU-minutes on 8 cores: 835 reference runs of 14.39 CPU-s against CI's
+budget of 600 (not met: signoff/pending, ci-budget), and 119 of wall time
+against 124. Every row ran with vco_core and var_net
 extracted (Magic, wiring capacitance) and tail_mirror, band_bank and
 clk_buf from their schematics; signoff's status column says "on the
 schematic" for any netlist with a schematic block, which is left out
@@ -51,74 +53,80 @@ here. Rows with one corner name it in their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Coverage, low edge: lowest frequency of the four bands, Vctrl 0.3 to 1.4 V | at most 2.2 | 2.1668 | GHz | ff_hot | 2.0255 | 2.1668 | met |
-| Coverage, high edge: highest frequency of the four bands, Vctrl 0.3 to 1.4 V | at least 2.6 | 2.6666 | GHz | ss_hot | 2.6666 | 2.8 | met |
-| Coverage is continuous: least overlap of adjacent bands, Vctrl 0.3 to 1.4 V | at least 0 | 11.468 | MHz | ss_hot | 11.468 | 69.185 | met |
-| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band | at most 2.2 | 1.8492 |  | ff_cold | 1.2456 | 1.8492 | met |
-| Start-up: enable to 90% of final amplitude | at most 100 | 8.5184 | ns | ss_hot | 5.6899 | 8.5184 | met |
-| Buffer duty cycle into its load at 2.4 GHz | at least 45, at most 55 | 49.072 | % | ss_hot | 49.072 | 50.186 | met |
-| Frequency pushing \|df/dVDD\| at Vctrl 0.8 V, worst band | at most 60 | 42.267 | MHz/V | ss_cold | 0.29458 | 42.267 | met |
-| Supply current at 1.8 V, 27 C, typical | at most 9 | 7.1806 | mA | tt | 7.1806 | 7.1806 | met |
-| Model frequency against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0054781 | % | ss_cold | 0.0013548 | 0.0054781 | met |
-| Coverage, low edge, typical corner | at most 2.2 | 2.0856 | GHz | tt | 2.0856 | 2.0856 | met |
-| Coverage, high edge, typical corner | at least 2.6 | 2.7309 | GHz | tt | 2.7309 | 2.7309 | met |
-| Coverage continuous, typical corner | at least 0 | 45.426 | MHz | tt | 45.426 | 45.426 | met |
-| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical corner | at most 2.2 | 1.2777 |  | tt | 1.2777 | 1.2777 | met |
-| Buffer duty cycle into its load at 2.4 GHz, 10 fixed-seed mismatch samples | at least 45, at most 55 | 48.855 | % | tt sample 3 | 48.855 | 50.597 | met |
+| Coverage, low edge: lowest frequency of the four bands, Vctrl 0.3 to 1.4 V | at most 2.2 | 2.1678 | GHz | ff_hot | 2.0267 | 2.1678 | met |
+| Coverage, high edge: highest frequency of the four bands, Vctrl 0.3 to 1.4 V | at least 2.6 | 2.6711 | GHz | ss_hot | 2.6711 | 2.8053 | met |
+| Coverage is continuous: least overlap of adjacent bands, Vctrl 0.3 to 1.4 V | at least 0 | 12.327 | MHz | ss_hot | 12.327 | 72.056 | met |
+| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band | at most 2.2 | 1.8564 |  | ff_cold | 1.2548 | 1.8564 | met |
+| Start-up: enable to 90% of final amplitude | at most 100 | 8.6539 | ns | ss_hot | 5.7453 | 8.6539 | met |
+| Buffer duty cycle into its load at 2.4 GHz | at least 45, at most 55 | 49.085 | % | ss_hot | 49.085 | 50.231 | met |
+| Frequency pushing \|df/dVDD\| at Vctrl 0.8 V, worst band | at most 60 | 39.183 | MHz/V | ss_cold | 0.69792 | 39.183 | met |
+| Supply current at 1.8 V, 27 C, typical | at most 9 | 7.1861 | mA | tt | 7.1861 | 7.1861 | met |
+| Model frequency against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0030719 | % | ff_cold | 0.0006186 | 0.0030719 | met |
+| Coverage, low edge, typical corner | at most 2.2 | 2.0869 | GHz | tt | 2.0869 | 2.0869 | met |
+| Coverage, high edge, typical corner | at least 2.6 | 2.7384 | GHz | tt | 2.7384 | 2.7384 | met |
+| Coverage continuous, typical corner | at least 0 | 47.205 | MHz | tt | 47.205 | 47.205 | met |
+| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical corner | at most 2.2 | 1.2766 |  | tt | 1.2766 | 1.2766 | met |
+| Buffer duty cycle into its load at 2.4 GHz, 10 fixed-seed mismatch samples | at least 45, at most 55 | 48.874 | % | tt sample 3 | 48.874 | 50.633 | met |
 | Controller bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller reset test in Icarus: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller through the kit's OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller worst slack, setup and hold, slow corner with a 5% derate | at least 0 | 0.6323 | ns | tt | 0.6323 | 0.6323 | met |
 | Controller worst slack, setup and hold, fast corner with a 5% derate | at least 0 | 0.1593 | ns | tt | 0.1593 | 0.1593 | met |
-| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical | at most 1.6 | 1.2777 |  | tt | 1.2777 | 1.2777 | met (stretch) |
-| Phase noise at 1 MHz offset from 2.4 GHz, estimated from .noise (Leeson) | at most -115 | -109.44 | dBc/Hz | ff_hot | -112.74 | -109.44 | missed (stretch) |
+| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical | at most 1.6 | 1.2766 |  | tt | 1.2766 | 1.2766 | met (stretch) |
+| Phase noise at 1 MHz offset from 2.4 GHz, estimated from .noise (Leeson) | at most -115 | -109.85 | dBc/Hz | ff_hot | -113.63 | -109.85 | missed (stretch) |
 | Varactor network: least dC/dVctrl over Vctrl 0.2 to 1.5 V is above zero (design review R1) | at least 0 | 15.2 | fF/V | ss_cold | 15.2 | 342.4 | met |
 | Tail Vsd while oscillating, ss_cold (design review R3) | at least 0.2 | 0.35659 | V | ss_cold | 0.35659 | 0.35659 | met |
-| Least tank amplitude per side over all bands and Vctrl points (design review R5) | at least 0.3 | 0.5415 | V | ff_hot | 0.5415 | 0.62206 | met |
+| Least tank amplitude per side over all bands and Vctrl points (design review R5) | at least 0.3 | 0.5349 | V | ff_hot | 0.5349 | 0.615 | met |
 | Core negative conductance (gm_n + gm_p)/2 less the pairs' output conductance, ss_hot and ff_hot (design review R6) | at least 13.5 | 14.927 | mS | ff_hot | 14.927 | 15.226 | met |
-| Highest voltage on a band-bank switch node while oscillating; the kit rates nfet_01v8 at 1.95 V (second review, case 1) | at most 1.95 | 1.9052 | V | ff_hot | 0.017191 | 1.9052 | met |
-| Shipped model, the corner's committed parameter file, against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0054815 | % | ss_cold | 0.001359 | 0.0054815 | met |
-| Model's Kvco max/min over Vctrl 0.5 to 1.2 V on a 5 mV grid, worst band, typical | at most 2.2 | 1.3122 |  | tt | 1.3122 | 1.3122 | met |
-| vctrl pin capacitance at 1 MHz, greatest over Vctrl 0.3 to 1.4 V and bands 00, 11 (the project's own target for the loop filter, stretch, not a gate) | at most 15 | 26.743 | pF | ss_cold | 24.318 | 26.743 | missed (stretch) |
+| Band bank: capacitance step of bit 1 over that of bit 0 at 2.4 GHz, 2 by units; 3% of bit 1's 1.17 pF moves band 10's edges by about 10 MHz, inside the least overlap of 11.5 MHz | at least 1.94, at most 2.06 | 2.007 |  | ff_hot | 1.9936 | 2.007 | met |
+| Highest voltage on a band-bank switch node while oscillating; the kit rates nfet_01v8 at 1.95 V (second review, case 1) | at most 1.95 | 1.9044 | V | ff_hot | 1.1601 | 1.9044 | met |
+| Shipped model, the corner's committed parameter file, against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.36534 | % | ff_cold | 0.16993 | 0.36534 | met |
+| Model's Kvco max/min over Vctrl 0.5 to 1.2 V on a 5 mV grid, worst band, typical | at most 2.2 | 1.3119 |  | tt | 1.3119 | 1.3119 | met |
+| vctrl pin capacitance at 1 MHz, greatest over Vctrl 0.3 to 1.4 V and bands 00, 11 (the project's own target for the loop filter, stretch, not a gate) | at most 15 | 26.807 | pF | ss_cold | 24.351 | 26.807 | missed (stretch) |
 
 Per corner, from the same run (extracted core):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| f_low GHz | 2.0856 | 2.0255 | 2.0260 | 2.1535 | 2.1668 |
-| f_high GHz | 2.7309 | 2.6911 | 2.6666 | 2.7921 | 2.8000 |
-| overlap MHz | 45.4 | 37.4 | 11.5 | 69.2 | 44.4 |
-| Kvco ratio | 1.278 | 1.296 | 1.246 | 1.849 | 1.744 |
-| least amplitude V | 0.602 | 0.605 | 0.559 | 0.622 | 0.541 |
-| bank switch max V | 1.820 | 1.732 | 1.735 | 1.904 | 1.905 |
-| start-up ns | 6.70 | 8.39 | 8.52 | 5.69 | 6.17 |
-| duty % | 49.65 | 49.81 | 49.07 | 50.19 | 49.79 |
-| pushing MHz/V | 16.7 | 42.3 | 17.4 | 18.3 | 0.3 |
-| least dC/dVctrl fF/V | 239.6 | 15.2 | 342.4 | 113.2 | 140.4 |
-| vctrl C at 1 MHz, greatest, pF | 25.5 | 26.7 | 26.4 | 24.6 | 24.3 |
+| f_low GHz | 2.0869 | 2.0267 | 2.0268 | 2.1554 | 2.1678 |
+| f_high GHz | 2.7384 | 2.6992 | 2.6711 | 2.8024 | 2.8053 |
+| overlap MHz | 47.2 | 39.2 | 12.3 | 72.1 | 45.6 |
+| Kvco ratio | 1.277 | 1.317 | 1.255 | 1.856 | 1.754 |
+| least amplitude V | 0.595 | 0.598 | 0.552 | 0.615 | 0.535 |
+| bank switch max V | 1.819 | 1.732 | 1.734 | 1.904 | 1.904 |
+| bank step ratio, bit 1 over bit 0 | 2.000 | 1.994 | 1.994 | 2.007 | 2.007 |
+| start-up ns | 6.78 | 8.56 | 8.65 | 5.75 | 6.24 |
+| duty % | 49.68 | 49.83 | 49.08 | 50.23 | 49.81 |
+| pushing MHz/V | 15.6 | 39.2 | 15.8 | 17.5 | 0.7 |
+| least dC/dVctrl fF/V | 239.2 | 15.2 | 342.4 | 112.8 | 140.4 |
+| vctrl C at 1 MHz, greatest, pF | 25.6 | 26.8 | 26.5 | 24.6 | 24.4 |
 | core conductance mS |  |  | 15.23 |  | 14.93 |
 | tail Vsd V |  | 0.357 |  |  |  |
-| supply current mA | 7.18 |  |  |  |  |
-| phase noise est. dBc/Hz | -111.3 | -112.7 | -112.2 | -110.5 | -109.4 |
-| model error, fitted, % | 0.0025 | 0.0055 | 0.0014 | 0.0041 | 0.0018 |
-| model error, committed file, % | 0.0025 | 0.0055 | 0.0014 | 0.0041 | 0.0018 |
+| supply current mA | 7.19 |  |  |  |  |
+| phase noise est. dBc/Hz | -111.9 | -113.6 | -113.2 | -110.6 | -109.9 |
+| model error, fitted, % | 0.0022 | 0.0020 | 0.0008 | 0.0031 | 0.0006 |
+| model error, committed file, % | 0.2717 | 0.3050 | 0.1699 | 0.3653 | 0.1919 |
 | model Kvco ratio, 5 mV grid | 1.312 |  |  |  |  |
 
-Duty over the 10 fixed-seed mismatch samples at tt, extracted core: 48.86 to 50.60 %.
+Duty over the 10 fixed-seed mismatch samples at tt, extracted core: 48.87 to 50.63 %.
 
 Supply current with en = 0 (bench idd, tt, extracted core): 1.45 mA.
 vctrl pin at 1 MHz, least capacitance over Vctrl 0.3 to 1.4 V (bench cin): tt 19.5 pF, ss_cold 20.6 pF, ss_hot 21.6 pF, ff_cold 17.7 pF, ff_hot 18.7 pF.
+iref pin at the operating point, the sink's compliance (bench idd): tt 0.611 V.
 Controller through OpenROAD (bench flow): 0 routing violations, worst slack 0.632 ns slow and 0.159 ns fast (setup and hold, 5% derate), core 1745 um2.
 
 Planted faults, each caught in this run: ctrl_ready_early (ctrl_bench,
 90 failed checks), tail_switch_polarity (core_gneg_ss_hot, -0.08 mS at
-ss_hot), bank_bit0_size (coverage_overlap_tt, -110.4 MHz); and in
-vco_core's analog configuration core_mim_via_missing (LVS). Before the
-whole oscillator, `make test` runs the analog configurations of vco_core
-and var_net (DRC in the kit's KLayout deck and Magic, LVS in netgen,
-extraction and each block's row) and stops on a failure; both gave
-SIGNOFF PASS. The two stretch targets missed, phase noise
-and the vctrl pin's capacitance, are printed and gate nothing.
+ss_hot), bank_bit0_size (bank_step_ratio, 0.944 to 0.953 over the
+corners); and in vco_core's analog configuration core_mim_via_missing
+(LVS). Before the whole oscillator, `make test` runs the analog
+configurations of vco_core and var_net (DRC in the kit's KLayout deck and
+Magic, LVS in netgen, extraction and each block's row) and stops on a
+failure; both gave SIGNOFF PASS. The two stretch targets missed, phase
+noise and the vctrl pin's capacitance, are printed and gate nothing. The
+committed model files were fitted before the gate resistors were halved
+(commit bd991f1); their error above, at most 0.37%, is that of the files
+this run read.
 
 Open rows and their reasons: signoff/pending, which CI prints.
 
