@@ -126,7 +126,8 @@ failure; both gave SIGNOFF PASS. The two stretch targets missed, phase
 noise and the vctrl pin's capacitance, are printed and gate nothing. The
 committed model files were fitted before the gate resistors were halved
 (commit bd991f1); their error above, at most 0.37%, is that of the files
-this run read.
+this run read. They were refitted to this run since (commit 12548cd),
+whose fitted error is the row above it, at most 0.0031%.
 
 Open rows and their reasons: signoff/pending, which CI prints.
 
