@@ -426,6 +426,24 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
 | fault ctrl_ready_early (ctrl) | once |  |  | 5 |  |  | 5 | 1.07 |
 | fault bank_bit0_size (before: tune; after: bank) | before tt, after 5 corners |  |  | 1950 |  |  | 11 | 0.01 |
 | total | | | | 17656 | | | 10918 | 0.62 |
+- Result of attempt 5: `.ci/run` on a clean clone of commit 4e60b6a
+  (70 ns holds), with an empty HOME: SIGNOFF PASS for vco_core, var_net
+  and the whole oscillator, 28.5 minutes of wall time and 200.2
+  CPU-minutes on 8 cores, the reference run 14.39 CPU-s: CPU 835
+  reference runs against 600, wall 119 against 124. The run of commit
+  94aa925 (60 ns holds, the one point at ss_cold unsettled) took 175.9
+  CPU-minutes, 695 reference runs of 15.20 CPU-s. Against about 1,250
+  before (the review's figure for 3db226c; the table's sum on this
+  machine gives 17656 CPU-s, about 1,230 reference runs of 14.39 under the
+  same load), CI costs
+  about two thirds, not half.
+- Left open after attempt 5: CI's CPU budget (signoff/pending,
+  ci-budget). What is left is tune at 70 ns a point, which the taps'
+  restoration sets at ss_cold, duty's mismatch samples, each a search
+  and a 90 ns run, and pushing's eight 90 ns runs a corner. Not tried: a
+  faster ladder (more current or less bypass, paid in power or tap noise,
+  the larger phase-noise term already) and fewer runs of the duty search
+  for the samples.
 
 ## Model: an unconstrained fit with cancelling segments
 
