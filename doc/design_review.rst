@@ -12,9 +12,9 @@ failure; major if it hides a hazard from the user or makes a check unable
 to fail; minor for style and documents. "Covered by" names the benches,
 sign-off rows, [[fault]] entries and tests as read in the repository; a
 figure names the run that made it. "open" says what is missing. For H1 to
-H16 and J1 to J5 it gives the status instead: "in progress in this issue"
-for a repair under way in the issue "CI at half its cost", or "not built
-yet" with the signoff/pending key that will list it.
+H16 and J1 to J5 it gives the status instead: "done" or "partly done"
+for a repair made in the issue "CI at half its cost", with what covers
+it, or "not built yet" with the signoff/pending key that lists it.
 
 .. list-table::
    :header-rows: 1
@@ -140,12 +140,12 @@ yet" with the signoff/pending key that will list it.
      - Runs start near the settled state. tune later grew to 26 points a
        band (case 4) and runs one ngspice process a band (G3). .ci/run
        prints its wall and CPU time.
-     - Open, out of reach after four attempts: on the extracted netlists
-       CI takes 2745 s and 324 CPU-minutes on 8 cores (commit 93368ab,
-       with the model's fits, the controller's flow and a third fault that
-       reruns the sweep at tt; 2032 s and 258 on commit 1e41cb3 before
-       them), over the 30 and 180 of the budget (signoff/pending, ci-budget; the
-       failure notes, "CI over its time budget"). H1 carries it.
+     - Open, out of reach after five attempts: CI's CPU time is 835
+       reference runs against 600 (clean-clone CI of commit 4e60b6a,
+       SIGNOFF PASS; its wall time, 119 against 124, is met), with tune
+       one stepped transient a band on CI's 19-point grid and no fault
+       rerunning it (signoff/pending, ci-budget; the failure notes, "CI
+       over its time budget"). H1 carries it.
    * - Case 1
      - Off-state band switches: with the off nodes pulled to vdd, a node
        carrying most of the tank swing would peak above the kit's 1.95 V
@@ -333,7 +333,12 @@ yet" with the signoff/pending key that will list it.
      - A budget in reference runs, at most 600 of CPU and 124 of wall
        time on 8 cores, with the split per bench and corner measured
        before and after.
-     - In progress in this issue.
+     - Partly done: the unit (tests/refrun.sh, timed first by .ci/run,
+       which prints CPU and wall time in minutes and in reference runs)
+       and the split per bench before and after (failure notes, "CI over
+       its time budget", attempt 5). Clean-clone CI of commit 4e60b6a:
+       SIGNOFF PASS, 835 reference runs of CPU against 600 (open:
+       pending key ``ci-budget``) and 119 of wall time against 124 (met).
    * - H2
      - The var_net ladder's 1.0 mA runs through single via2 stacks,
        about twice the kit's rating, and vco_core's 4.5 mA through
@@ -414,15 +419,14 @@ yet" with the signoff/pending key that will list it.
      - minor
      - One value a constant, every figure with its run, the project's
        own terms.
-     - In progress in this issue. Done: the bias time constants once,
-       in the datasheet's Settling, with the runs that gave them; F6
-       and R7 with their run; the datasheet and the README agree on DRC
-       and LVS; limits named as the specification's in doc/ and in the
-       README's own text. Open: the varactor gates' time constant,
-       whose resistors are changing in this issue; the iref pin voltage
-       until a bench prints it; the issue's name for a limit in
-       comments and one row's description in signoff/, which the
-       README's results table copies.
+     - Done: the bias time constants once, in the datasheet's Settling,
+       with the runs that gave them, the varactor gates' after the
+       resistors were halved included (run D); F6 and R7 with their run;
+       the datasheet and the README agree on DRC and LVS; the iref pin
+       voltage printed by the idd bench (0.611 V at tt in the CI run of
+       commit 4e60b6a); the pending list's figures from that run; no
+       project file speaks of a work order, and a limit is the
+       specification's.
    * - H11
      - layout/merge_fingers.py keys devices by name alone and copies
        '+' continuation lines as they are, so two subcircuits with
@@ -492,7 +496,11 @@ yet" with the signoff/pending key that will list it.
        make target; settling errors stay well inside the least margin;
        the measured split comes first; ci-budget stays pending with the
        best figure if the budget is still missed.
-     - In progress in this issue, with H1.
+     - Done as far as the budget allows: no wake bench is built yet
+       (``power-down``); the settling tolerance stays 1e-4 with its
+       error budget in the failure notes (at most about half the least
+       Kvco-ratio margin); the split was measured first; ``ci-budget``
+       stays pending with the best figure, 835 reference runs (H1).
    * - J2
      - The wake figures were wrong: the ladder leg's gate filter is
        slower than the 1.8 us stated, pb takes about 260 ns to settle
