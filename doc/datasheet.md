@@ -10,12 +10,12 @@ Status: vco_core and var_net are drawn in Magic and every figure below was
 simulated with them extracted (capacitance only); tail_mirror, band_bank
 and clk_buf are schematic, and the inductor is a lumped 2 nH with Q 12.
 Unless a figure names another run, it comes from the clean-clone CI run
-of commit 3c6277e (`.ci/run`, 2026-12-24; verdict SIGNOFF OPEN, 2163 s and
-272.8 CPU-minutes on 8 cores). Its transistor figures equal, to the last
-digit, those of the runs of commit 1e41cb3 (3c6277e changed comments only)
-and of commit 93368ab, which the README's results table gives with the
-model and the controller (verdict SIGNOFF PASS); the same rows on the
-all-schematic netlist are in the README of commit dc05785.
+of commit 4e60b6a (`.ci/run`, 2026-12-25; verdict SIGNOFF PASS, 28.5
+minutes and 200.2 CPU-minutes on 8 cores), the run of the README's
+results, on the circuit with the varactor gate resistors halved (commit
+bd991f1). Figures that name commit 3c6277e are from the circuit before
+that change; the same rows on the all-schematic netlist are in the README
+of commit dc05785.
 Targets not met stand in signoff/pending.
 
 ## What it is
@@ -63,7 +63,7 @@ Top cell `alyon_vco`, ports `vdd vss vctrl iref en b0 b1 clk_p clk_n`.
 |---|---|
 | vdd, vss | supply 1.71-1.89 V |
 | vctrl | control, 0.2-1.5 V; frequency specified over 0.3-1.4 V, Kvco over 0.5-1.2 V; reaches only MOS gates, through res_high_po (below) |
-| iref | reference input: a 50 uA sink to vss, the same at every corner (an input requirement); the pin sits a pfet Vsg below vdd, 0.44 V at ss_cold and 0.61 V at tt (operating point of tail_mirror alone, scratch run of 2026-12-23), so the sink must comply down to 0.4 V |
+| iref | reference input: a 50 uA sink to vss, the same at every corner (an input requirement); the pin sits a pfet Vsg below vdd, 0.611 V at tt (bench idd, iref_pin_v, in the run above) and 0.443 V at ss_cold (`signoff sim signoff/alyon.toml idd --corner ss_cold` on commit b79ab7e, scratch run of 2026-12-25), so the sink must comply down to 0.4 V |
 | en | CMOS level; 0 stops the tail and the buffers and holds clk_p and clk_n low; the reference and the ladder leg stay on |
 | b1, b0 | band code, CMOS levels; 00 the highest band, 11 the lowest |
 | clk_p, clk_n | clock outputs, each into 2 x sky130_fd_sc_hd__clkinv_4 and 20 fF |
@@ -78,42 +78,42 @@ R_s = G / (G^2 + (2 pi f C)^2) at 1 MHz:
 
 | corner | Vctrl V | C 100 kHz pF | C 1 MHz pF | C 10 MHz pF | G 1 MHz uS | R_s 1 MHz ohm |
 |---|---|---|---|---|---|---|
-| tt | 0.3 | 19.53 | 19.49 | 16.55 | 5.16 | 343 |
-| tt | 0.5 | 21.02 | 20.98 | 17.43 | 5.95 | 342 |
-| tt | 0.8 | 22.56 | 22.50 | 18.18 | 6.90 | 344 |
-| tt | 1.1 | 24.11 | 24.04 | 18.87 | 7.91 | 346 |
-| tt | 1.4 | 25.63 | 25.55 | 19.37 | 9.11 | 352 |
-| ss_cold | 0.3 | 20.63 | 20.58 | 16.54 | 6.42 | 383 |
-| ss_cold | 0.5 | 22.16 | 22.09 | 17.36 | 7.27 | 376 |
-| ss_cold | 0.8 | 23.82 | 23.74 | 18.00 | 8.46 | 379 |
-| ss_cold | 1.1 | 24.94 | 24.85 | 18.39 | 9.30 | 380 |
-| ss_cold | 1.4 | 26.86 | 26.74 | 18.91 | 10.93 | 386 |
-| ss_hot | 0.3 | 21.65 | 21.58 | 16.67 | 7.40 | 401 |
-| ss_hot | 0.5 | 22.64 | 22.57 | 17.12 | 8.03 | 398 |
-| ss_hot | 0.8 | 23.88 | 23.79 | 17.53 | 8.98 | 400 |
-| ss_hot | 1.1 | 25.09 | 24.99 | 17.91 | 9.94 | 402 |
-| ss_hot | 1.4 | 26.56 | 26.44 | 18.25 | 11.26 | 406 |
-| ff_cold | 0.3 | 17.70 | 17.68 | 15.98 | 3.60 | 291 |
-| ff_cold | 0.5 | 19.62 | 19.60 | 17.35 | 4.42 | 291 |
-| ff_cold | 0.8 | 21.41 | 21.38 | 18.47 | 5.31 | 294 |
-| ff_cold | 1.1 | 23.41 | 23.36 | 19.60 | 6.41 | 297 |
-| ff_cold | 1.4 | 24.63 | 24.57 | 20.12 | 7.23 | 303 |
-| ff_hot | 0.3 | 18.70 | 18.68 | 16.51 | 4.24 | 307 |
-| ff_hot | 0.5 | 20.01 | 19.98 | 17.36 | 4.86 | 308 |
-| ff_hot | 0.8 | 21.65 | 21.61 | 18.33 | 5.72 | 310 |
-| ff_hot | 1.1 | 23.32 | 23.27 | 19.19 | 6.72 | 314 |
-| ff_hot | 1.4 | 24.38 | 24.32 | 19.62 | 7.46 | 319 |
+| tt | 0.3 | 19.52 | 19.51 | 18.22 | 3.19 | 212 |
+| tt | 0.5 | 21.02 | 21.00 | 19.45 | 3.68 | 211 |
+| tt | 0.8 | 22.55 | 22.53 | 20.60 | 4.27 | 213 |
+| tt | 1.1 | 24.10 | 24.07 | 21.69 | 4.93 | 215 |
+| tt | 1.4 | 25.63 | 25.59 | 22.59 | 5.74 | 222 |
+| ss_cold | 0.3 | 20.63 | 20.61 | 18.78 | 3.97 | 236 |
+| ss_cold | 0.5 | 22.15 | 22.13 | 20.00 | 4.49 | 232 |
+| ss_cold | 0.8 | 23.82 | 23.79 | 21.14 | 5.23 | 234 |
+| ss_cold | 1.1 | 24.94 | 24.90 | 21.88 | 5.76 | 235 |
+| ss_cold | 1.4 | 26.86 | 26.81 | 22.93 | 6.86 | 241 |
+| ss_hot | 0.3 | 21.65 | 21.62 | 19.39 | 4.56 | 247 |
+| ss_hot | 0.5 | 22.64 | 22.61 | 20.13 | 4.94 | 245 |
+| ss_hot | 0.8 | 23.88 | 23.84 | 20.95 | 5.52 | 246 |
+| ss_hot | 1.1 | 25.09 | 25.05 | 21.70 | 6.13 | 247 |
+| ss_hot | 1.4 | 26.56 | 26.50 | 22.47 | 7.01 | 252 |
+| ff_cold | 0.3 | 17.69 | 17.69 | 16.96 | 2.24 | 181 |
+| ff_cold | 0.5 | 19.62 | 19.61 | 18.64 | 2.75 | 181 |
+| ff_cold | 0.8 | 21.41 | 21.40 | 20.13 | 3.31 | 183 |
+| ff_cold | 1.1 | 23.41 | 23.39 | 21.65 | 4.04 | 187 |
+| ff_cold | 1.4 | 24.62 | 24.60 | 22.44 | 4.62 | 193 |
+| ff_hot | 0.3 | 18.70 | 18.69 | 17.76 | 2.63 | 190 |
+| ff_hot | 0.5 | 20.01 | 20.00 | 18.87 | 3.01 | 191 |
+| ff_hot | 0.8 | 21.65 | 21.63 | 20.19 | 3.56 | 192 |
+| ff_hot | 1.1 | 23.31 | 23.29 | 21.41 | 4.22 | 197 |
+| ff_hot | 1.4 | 24.38 | 24.35 | 22.09 | 4.73 | 202 |
 
 At 1 MHz over Vctrl 0.3-1.4 V the pin holds 17.7 pF (ff_cold, 0.3 V) to
-26.7 pF (ss_cold, 1.4 V), and 19.5 to 25.5 pF at tt; at 10 MHz, 16.0 to
-20.1 pF, as the gate resistors isolate the gates. The stretch target of
+26.8 pF (ss_cold, 1.4 V), and 19.5 to 25.6 pF at tt; at 10 MHz, 17.0 to
+22.9 pF, as the gate resistors isolate the gates. The stretch target of
 15 pF is missed (signoff/pending). The capacitance with the tank
 oscillating (large-signal) was not measured. Every point, at 0.05 V
 steps:
 
-![vctrl pin admittance at 1 MHz, CI run of commit 3c6277e](vctrl_pin.png)
+![vctrl pin admittance at 1 MHz, CI run of commit 4e60b6a](vctrl_pin.png)
 
-**Supply current.** Enabled: 7.18 mA at 1.8 V, 27 C, tt, band 00 (7.11,
+**Supply current.** Enabled: 7.19 mA at 1.8 V, 27 C, tt, band 00 (7.11,
 7.05 and 7.00 mA in bands 01, 10 and 11; bench idd): about 4.5 mA of
 tail current, 1.0 mA in the ladder, 0.45 mA in the reference and its
 copies, and the rest in the clock buffers and the enable and band
@@ -164,46 +164,43 @@ bands and points its bench runs at that corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
-| coverage, low edge: f_low GHz, Vctrl 0.3-1.4 V | at most 2.20 | 2.0856 | 2.0255 | 2.0260 | 2.1535 | 2.1668 | extracted | met |
-| coverage, high edge: f_high GHz | at least 2.60 | 2.7309 | 2.6911 | 2.6666 | 2.7921 | 2.8000 | extracted | met |
-| least overlap of adjacent bands, MHz | at least 0 | 45.4 | 37.4 | 11.5 | 69.2 | 44.4 | extracted | met |
-| Kvco max/min over 0.5-1.2 V, worst band | at most 2.2 | 1.278 | 1.296 | 1.246 | 1.849 | 1.744 | extracted | met |
-| start-up, enable to 90% amplitude, ns (bands 00, 11 at 0.3, 1.4 V) | at most 100 | 6.70 | 8.39 | 8.52 | 5.69 | 6.17 | extracted | met |
-| buffer duty cycle at 2.4 GHz, % | 45 to 55 | 49.65 | 49.81 | 49.07 | 50.19 | 49.79 | extracted | met |
-| duty cycle, 10 fixed-seed mismatch samples, % | 45 to 55 | 48.86 to 50.60 | | | | | extracted | met |
-| pushing \|df/dVDD\| at Vctrl 0.8 V, worst band, MHz/V | at most 60 | 16.7 | 42.3 | 17.4 | 18.3 | 0.3 | extracted | met |
-| supply current, mA | at most 9 | 7.18 | | | | | extracted | met |
-| model frequency against the transistors, %, fitted in the run | at most 1.0 | 0.0025 | 0.0055 | 0.0014 | 0.0041 | 0.0018 | model against extracted | met |
-| the same, committed parameter file, % | at most 1.0 | 0.0025 | 0.0055 | 0.0014 | 0.0041 | 0.0018 | model against extracted | met |
-| model's Kvco max/min, 5 mV grid, worst band | at most 2.2 | 1.312 | | | | | model | met |
+| coverage, low edge: f_low GHz, Vctrl 0.3-1.4 V | at most 2.20 | 2.0869 | 2.0267 | 2.0268 | 2.1554 | 2.1678 | extracted | met |
+| coverage, high edge: f_high GHz | at least 2.60 | 2.7384 | 2.6992 | 2.6711 | 2.8024 | 2.8053 | extracted | met |
+| least overlap of adjacent bands, MHz | at least 0 | 47.2 | 39.2 | 12.3 | 72.1 | 45.6 | extracted | met |
+| Kvco max/min over 0.5-1.2 V, worst band | at most 2.2 | 1.277 | 1.317 | 1.255 | 1.856 | 1.754 | extracted | met |
+| start-up, enable to 90% amplitude, ns (bands 00, 11 at 0.3, 1.4 V) | at most 100 | 6.78 | 8.56 | 8.65 | 5.75 | 6.24 | extracted | met |
+| buffer duty cycle at 2.4 GHz, % | 45 to 55 | 49.68 | 49.83 | 49.08 | 50.23 | 49.81 | extracted | met |
+| duty cycle, 10 fixed-seed mismatch samples, % | 45 to 55 | 48.87 to 50.63 | | | | | extracted | met |
+| pushing \|df/dVDD\| at Vctrl 0.8 V, worst band, MHz/V | at most 60 | 15.6 | 39.2 | 15.8 | 17.5 | 0.7 | extracted | met |
+| supply current, mA | at most 9 | 7.19 |  |  |  |  | extracted | met |
+| model frequency against the transistors, %, fitted in the run | at most 1.0 | 0.0022 | 0.0020 | 0.0008 | 0.0031 | 0.0006 | model against extracted | met |
+| the same, committed parameter file, % | at most 1.0 | 0.2717 | 0.3050 | 0.1699 | 0.3653 | 0.1919 | model against extracted | met |
+| model's Kvco max/min, 5 mV grid, worst band | at most 2.2 | 1.312 |  |  |  |  | model | met |
 | controller bench around the model, failed checks | 0 | 0 (every corner's parameters) | | | | | model and RTL | met |
 | controller reset test, unknown outputs | 0 | 0 | | | | | RTL | met |
 | controller flow: routing violations | 0 | 0 | | | | | OpenROAD | met |
 | controller worst slack, slow and fast Liberty, 5% derate, ns | at least 0 | 0.632 slow, 0.159 fast | | | | | OpenROAD | met |
-| Kvco max/min, typical (stretch) | at most 1.6 | 1.278 | | | | | extracted | met |
-| phase noise at 1 MHz from 2.4 GHz, dBc/Hz, estimate (stretch) | at most -115 | -111.3 | -112.7 | -112.2 | -110.5 | -109.4 | extracted, estimate | missed |
-| least dC/dVctrl over 0.2-1.5 V, fF/V (review R1) | above 0 | 239.6 | 15.2 | 342.4 | 113.2 | 140.4 | var_net extracted | met |
-| tail Vsd while oscillating, V (review R3) | at least 0.2 | | 0.357 | | | | extracted | met |
-| least tank amplitude per side, V (review R5) | at least 0.3 | 0.602 | 0.605 | 0.559 | 0.622 | 0.542 | extracted | met |
-| core net negative conductance, mS (review R6) | at least 13.5 | | | 15.23 | | 14.93 | extracted | met |
-| highest band-switch node voltage, V (second review, case 1) | at most 1.95 | 1.820 | 1.732 | 1.735 | 1.904 | 1.905 | extracted | met |
-| vctrl pin capacitance at 1 MHz, greatest, pF (stretch) | at most 15 | 25.5 | 26.7 | 26.4 | 24.6 | 24.3 | extracted | missed |
+| Kvco max/min, typical (stretch) | at most 1.6 | 1.277 |  |  |  |  | extracted | met |
+| phase noise at 1 MHz from 2.4 GHz, dBc/Hz, estimate (stretch) | at most -115 | -111.9 | -113.6 | -113.2 | -110.6 | -109.9 | extracted, estimate | missed |
+| least dC/dVctrl over 0.2-1.5 V, fF/V (review R1) | above 0 | 239.2 | 15.2 | 342.4 | 112.8 | 140.4 | var_net extracted | met |
+| tail Vsd while oscillating, V (review R3) | at least 0.2 |  | 0.357 |  |  |  | extracted | met |
+| least tank amplitude per side, V (review R5) | at least 0.3 | 0.595 | 0.598 | 0.552 | 0.615 | 0.535 | extracted | met |
+| core net negative conductance, mS (review R6) | at least 13.5 |  |  | 15.23 |  | 14.93 | extracted | met |
+| highest band-switch node voltage, V (second review, case 1) | at most 1.95 | 1.819 | 1.732 | 1.734 | 1.904 | 1.904 | extracted | met |
+| band bank: step of bit 1 over that of bit 0 at 2.4 GHz | 1.94 to 2.06 | 2.000 | 1.994 | 1.994 | 2.007 | 2.007 | band_bank schematic | met |
+| vctrl pin capacitance at 1 MHz, greatest, pF (stretch) | at most 15 | 25.6 | 26.8 | 26.5 | 24.6 | 24.4 | extracted | missed |
 
-The model's and the controller's rows come from the clean-clone CI run
-of commit 93368ab (2026-12-24, verdict SIGNOFF PASS), whose transistor
-figures equal those above to the last digit; its controller rows have no
-corner of their own (the bench runs every corner's parameter file, the
-flow its slow and fast Liberty) and are listed under tt.
+The controller's rows have no corner of their own (the bench runs every
+corner's parameter file, the flow its slow and fast Liberty) and are
+listed under tt. The committed parameter files' error is that of the
+files this run read, fitted before the gate resistors were halved; the
+files have been refitted to this run since (Model).
 
 Start-up per run (t90 ns; band 00 at 0.3 and 1.4 V, band 11 at 0.3 and
-1.4 V): tt 3.87, 4.44, 5.91, 6.70; ss_cold 5.18, 5.89, 7.66, 8.39; ss_hot
-4.68, 5.42, 7.67, 8.52; ff_cold 3.23, 3.85, 5.01, 5.69; ff_hot 3.22,
-3.88, 5.40, 6.17. vctrl comes through the loop filter's last section
+1.4 V): tt 3.93, 4.52, 6.01, 6.78; ss_cold 5.26, 5.99, 7.75, 8.56; ss_hot 4.77, 5.52, 7.80, 8.65; ff_cold 3.28, 3.89, 5.05, 5.75; ff_hot 3.30, 3.91, 5.47, 6.24. vctrl comes through the loop filter's last section
 (500 ohm, 20 pF), and en from a kit inverter.
 
-Pushing per band (MHz/V, bands 00, 01, 10, 11): tt 16.7, 13.5, 11.0, 8.7;
-ss_cold 42.3, 30.0, 22.8, 17.2; ss_hot 17.4, 13.3, 10.7, 8.5; ff_cold
-18.3, 13.9, 10.8, 8.3; ff_hot 0.1, 0.1, 0.0, 0.3.
+Pushing per band (MHz/V, bands 00, 01, 10, 11): tt 15.6, 12.7, 10.2, 8.0; ss_cold 39.2, 28.2, 21.5, 16.2; ss_hot 15.8, 12.3, 10.0, 7.9; ff_cold 17.5, 13.0, 10.0, 7.5; ff_hot 0.6, 0.4, 0.5, 0.7.
 
 ## Tuning per band
 
@@ -212,28 +209,30 @@ points on a 50 mV grid):
 
 | band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 00 | 2.731 / 2.682 / 2.509 / 2.474 | 2.691 / 2.649 / 2.479 / 2.435 | 2.667 / 2.631 / 2.484 / 2.445 | 2.792 / 2.728 / 2.540 / 2.516 | 2.800 / 2.743 / 2.572 / 2.549 |
-| 01 | 2.535 / 2.495 / 2.352 / 2.323 | 2.484 / 2.449 / 2.310 / 2.274 | 2.459 / 2.430 / 2.311 / 2.279 | 2.609 / 2.556 / 2.397 / 2.377 | 2.610 / 2.563 / 2.420 / 2.401 |
-| 10 | 2.374 / 2.340 / 2.219 / 2.195 | 2.316 / 2.286 / 2.171 / 2.139 | 2.292 / 2.268 / 2.169 / 2.142 | 2.454 / 2.408 / 2.273 / 2.256 | 2.451 / 2.412 / 2.291 / 2.275 |
-| 11 | 2.240 / 2.210 / 2.107 / 2.086 | 2.177 / 2.151 / 2.053 / 2.025 | 2.153 / 2.133 / 2.049 / 2.026 | 2.325 / 2.286 / 2.168 / 2.153 | 2.319 / 2.285 / 2.181 / 2.167 |
+| 00 | 2.738 / 2.688 / 2.512 / 2.477 | 2.699 / 2.656 / 2.483 / 2.438 | 2.671 / 2.635 / 2.487 / 2.447 | 2.802 / 2.736 / 2.544 / 2.520 | 2.805 / 2.748 / 2.574 / 2.551 |
+| 01 | 2.541 / 2.500 / 2.354 / 2.325 | 2.490 / 2.454 / 2.313 / 2.276 | 2.462 / 2.433 / 2.313 / 2.280 | 2.617 / 2.562 / 2.400 / 2.380 | 2.614 / 2.567 / 2.422 / 2.403 |
+| 10 | 2.378 / 2.343 / 2.221 / 2.196 | 2.320 / 2.290 / 2.173 / 2.141 | 2.294 / 2.270 / 2.170 / 2.143 | 2.460 / 2.414 / 2.276 / 2.259 | 2.454 / 2.414 / 2.292 / 2.276 |
+| 11 | 2.244 / 2.213 / 2.108 / 2.087 | 2.180 / 2.154 / 2.054 / 2.027 | 2.155 / 2.135 / 2.050 / 2.027 | 2.331 / 2.290 / 2.170 / 2.155 | 2.322 / 2.287 / 2.182 / 2.168 |
 
 |Kvco| in MHz/V, least and greatest over the 14 intervals of 50 mV in
 0.5-1.2 V, and their ratio (the tune post's tables):
 
 | band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 00 | 218.0-278.5 (1.28) | 225.0-272.3 (1.21) | 199.0-222.1 (1.12) | 188.4-348.3 (1.85) | 165.0-287.9 (1.74) |
-| 01 | 184.0-227.5 (1.24) | 180.6-221.0 (1.22) | 159.3-184.1 (1.16) | 160.0-288.4 (1.80) | 138.1-236.4 (1.71) |
-| 10 | 157.6-189.9 (1.20) | 147.7-184.0 (1.25) | 130.3-156.0 (1.20) | 137.7-242.7 (1.76) | 117.4-197.7 (1.68) |
-| 11 | 137.8-162.1 (1.18) | 122.0-158.0 (1.30) | 108.3-134.9 (1.25) | 120.7-209.0 (1.73) | 101.7-168.8 (1.66) |
+| 00 | 221.9-283.3 (1.28) | 229.0-277.4 (1.21) | 201.1-225.5 (1.12) | 191.5-355.6 (1.86) | 166.3-291.6 (1.75) |
+| 01 | 187.0-231.1 (1.24) | 182.9-225.0 (1.23) | 160.8-186.7 (1.16) | 162.5-293.8 (1.81) | 139.1-239.0 (1.72) |
+| 10 | 160.0-192.6 (1.20) | 148.6-187.0 (1.26) | 131.0-158.0 (1.21) | 139.7-247.1 (1.77) | 118.2-199.6 (1.69) |
+| 11 | 139.6-164.1 (1.18) | 122.4-161.3 (1.32) | 108.8-136.5 (1.25) | 122.3-212.4 (1.74) | 102.3-170.3 (1.67) |
 
 At the fast corners |Kvco| peaks near 0.5 V (segment 0 alone) and falls
 towards 1.2 V; at ss_hot it is flattest. Outside the window it falls:
-over 0.3-1.4 V the least |Kvco| is 49.5 MHz/V (ff_cold, 1.35-1.40 V).
+over 0.3-1.4 V the least |Kvco| on CI's grid is 57.2 MHz/V (ff_cold and
+ff_hot, 1.3-1.4 V, a 100 mV step); the 50 mV grid of `make tune` gave
+49.5 MHz/V at ff_cold, 1.35-1.40 V, in the run of commit 3c6277e.
 
-![Tuning curves, CI run of commit 3c6277e](tuning.png)
+![Tuning curves, CI run of commit 4e60b6a](tuning.png)
 
-![Kvco, CI run of commit 3c6277e](kvco.png)
+![Kvco, CI run of commit 4e60b6a](kvco.png)
 
 ## Joining a charge-pump PLL
 
@@ -241,29 +240,30 @@ The IP is meant to sit behind a charge pump and a lag-lead-lag filter
 whose last section is R3 into C3 at vctrl. What the loop must take, from
 the run above:
 
-- **Kvco range.** Over 0.5-1.2 V, |Kvco| spans 101.7 MHz/V (band 11,
-  ff_hot) to 348.3 MHz/V (band 00, ff_cold), a factor of 3.4 over bands
-  and corners; within one band over the corners a factor of 2.05 to 2.11
-  (band 00 165.0-348.3, band 11 101.7-209.0); within one band at one
-  corner at most 1.85. The loop gain follows Kvco: sized at the geometric
-  middle, it moves by up to 1.84 times either way, or by up to 1.45
+- **Kvco range.** Over 0.5-1.2 V, |Kvco| spans 102.3 MHz/V (band 11,
+  ff_hot) to 355.6 MHz/V (band 00, ff_cold), a factor of 3.5 over bands
+  and corners; within one band over the corners a factor of 2.08 to 2.14
+  (band 00 166.3-355.6, band 11 102.3-212.4); within one band at one
+  corner at most 1.86. The loop gain follows Kvco: sized at the geometric
+  middle, it moves by up to 1.86 times either way, or by up to 1.46
   times either way if the pump current is set per band code.
 - **Lock window.** Adjacent bands overlap over 0.3-1.4 V by at least
-  11.5 MHz (ss_hot) but not over 0.5-1.2 V: there the bands leave gaps of
-  up to 53.9 MHz at ss_hot (f(band k+1, 0.5 V) below f(band k, 1.2 V) at
-  four of the five corners; ff_cold alone overlaps, by 11.1 MHz or more).
+  12.3 MHz (ss_hot) but not over 0.5-1.2 V: there the bands leave gaps of
+  up to 53.2 MHz at ss_hot (f(band k+1, 0.5 V) below f(band k, 1.2 V) at
+  four of the five corners; ff_cold alone overlaps, by 13.2 MHz or more).
   Some frequencies therefore lock only with Vctrl in 0.3-0.5 or 1.2-1.4
-  V, where |Kvco| falls to 49.5 MHz/V; over 0.3-1.4 V the loop must take
-  49.5 to 350.0 MHz/V. The band search should pick the band that puts
+  V, where |Kvco| falls to 57.2 MHz/V on CI's grid (49.5 on the 50 mV
+  grid of the run of commit 3c6277e); over 0.3-1.4 V the loop must take
+  about 50 to 356 MHz/V. The band search should pick the band that puts
   Vctrl nearest the middle of its range.
-- **Loading of vctrl.** The pin is 17.7 to 26.7 pF at 1 MHz over the
+- **Loading of vctrl.** The pin is 17.7 to 26.8 pF at 1 MHz over the
   corners and over Vctrl 0.3-1.4 V (table under Pins), in parallel with
   C3, so the third pole sits at 1/(2 pi R3 (C3 + C_pin)), not at
   1/(2 pi R3 C3), and moves with Vctrl: by 6.1 pF from 0.3 to 1.4 V at
   tt. With the benches' section, R3 = 500 ohm and C3 = 20 pF, the pole
   falls from 15.9 MHz to between 8.4 MHz (17.7 pF) and 6.8 MHz
-  (26.7 pF). Size C3 with the pin included, or make C3 large against
-  27 pF. Near the pole the pin holds less (16.0 to 20.1 pF at 10 MHz),
+  (26.8 pF). Size C3 with the pin included, or make C3 large against
+  27 pF. Near the pole the pin holds less (17.0 to 22.9 pF at 10 MHz),
   so the 1 MHz figure is the conservative one.
 - **No DC current.** The pin reaches only MOS gates, through res_high_po,
   so it adds no DC load to the charge pump; no bench measures its DC
@@ -273,7 +273,7 @@ the run above:
   the time constant given under Settling (the enable step kicks vctrl
   through the varactors; failure notes, "Benches with the loop
   filter").
-- **Supply.** Pushing at Vctrl 0.8 V is at most 42.3 MHz/V (ss_cold,
+- **Supply.** Pushing at Vctrl 0.8 V is at most 39.2 MHz/V (ss_cold,
   band 00): supply ripple moves the free-running frequency by up to that
   much, and the loop corrects it only inside its bandwidth.
 - **Noise of the control path.** The phase-noise estimate below holds
@@ -291,14 +291,14 @@ the largest segment's or tap's. Per corner, dBc/Hz:
 
 | term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| f0, GHz | 2.431 | 2.387 | 2.382 | 2.479 | 2.495 |
-| Kvco at 0.8 V, MHz/V | 199.0 | 184.6 | 163.8 | 225.6 | 219.0 |
-| tank (Leeson) | -131.6 | -132.8 | -130.7 | -132.2 | -129.3 |
-| varactor gates (FM) | -114.7 | -115.8 | -115.0 | -114.6 | -113.2 |
-| ladder taps (FM) | -114.0 | -115.8 | -115.7 | -112.7 | -111.9 |
-| sum | -111.3 | -112.7 | -112.2 | -110.5 | -109.4 |
+| f0, GHz | 2.435 | 2.391 | 2.385 | 2.484 | 2.498 |
+| Kvco at 0.8 V, MHz/V | 202.1 | 185.7 | 165.2 | 231.3 | 222.3 |
+| tank (Leeson) | -131.5 | -132.7 | -130.5 | -132.0 | -129.2 |
+| varactor gates (FM) | -116.5 | -117.9 | -117.2 | -115.2 | -114.4 |
+| ladder taps (FM) | -113.9 | -115.7 | -115.6 | -112.5 | -111.8 |
+| sum | -111.9 | -113.6 | -113.2 | -110.6 | -109.9 |
 
-The stretch target of -115 dBc/Hz is missed by 5.6 dB at ff_hot; the tap
+The stretch target of -115 dBc/Hz is missed by 5.1 dB at ff_hot; the tap
 and gate terms, not the tank, set it (signoff/pending).
 
 ## Start-up
@@ -306,7 +306,7 @@ and gate terms, not the tank, set it (signoff/pending).
 Band 11 at Vctrl 1.4 V, the slowest run at tt and at ss_hot, the slowest
 corner:
 
-![Start-up, CI run of commit 3c6277e](startup.png)
+![Start-up, CI run of commit 4e60b6a](startup.png)
 
 ## What changed from the source technique, and why
 The source (chapter 3 of the thesis) builds the resonator from four pn
@@ -368,7 +368,8 @@ reports Kvco from 224 to 341 MHz/V (max/min 1.5) over 5.45-5.95 GHz and
   reference, which drives the tail gate with four times the pin's gm
   (its settling under Settling); the tail is 184 units
   (4.5 mA) with a 600 um enable switch in its drain, doubled to hold
-  pushing at ss_cold (79 to 42.3 MHz/V); a driven dummy on the tail gate
+  pushing at ss_cold (79 to 42.3 MHz/V; 39.2 since the gate resistors were
+  halved); a driven dummy on the tail gate
   cancels the enable kick (failure notes, "tail_mirror").
 - **Clock buffer.** Four inverter stages of one p/n ratio with en in the
   first stage's footer, in place of a nand2 enable gate that skewed the
@@ -441,10 +442,12 @@ combined library at the corner; the decks are not committed.
 | block | area | extracted wiring capacitance |
 |---|---|---|
 | vco_core | 60.7 x 51.2 um, 3110 um2 | 160.7 fF in all; 55.0 fF on each tank node, 65.7 fF on tail, 29.5 fF on each PMOS gate |
-| var_net | 251.8 x 113.5 um, 28570 um2 | 2506 fF in all, most of it well and deep n-well to vss and vdd; 71.6 fF on each tank node, 38.5 fF on vctrl |
+| var_net | 251.8 x 113.5 um, 28570 um2 | 2510 fF in all, most of it well and deep n-well to vss and vdd; 71.6 fF on each tank node, 42.9 fF on vctrl |
 
-From `make layout` on commit 5abaae7 (the layout scripts are unchanged
-from commit 70cf3a9 to 3c6277e): the area is the gds's bounding box, the
+vco_core from `make layout` on commit 5abaae7 (its script is unchanged
+since commit 70cf3a9), var_net from `make layout` on commit 4e60b6a (its
+script changed at bd991f1, gate resistors halved; scratch run of
+2026-12-25): the area is the gds's bounding box, the
 capacitance the sum of the capacitors of Magic's extraction that are not
 devices.
 
@@ -452,12 +455,12 @@ DRC (the kit's KLayout deck and Magic's full rules) and LVS (netgen) are
 checks of signoff's analog configuration of each block, signoff/vco_core.toml
 and signoff/var_net.toml. `make test` runs both before the whole
 oscillator and stops on a failure. In the clean-clone CI run of commit
-93368ab both gave SIGNOFF PASS, and the planted layout slip
+4e60b6a both gave SIGNOFF PASS, and the planted layout slip
 core_mim_via_missing failed LVS as it should.
 
-![vco_core layout, layout scripts of commit 70cf3a9](layout_vco_core.png)
+![vco_core layout, layout scripts of commit bd991f1](layout_vco_core.png)
 
-![var_net layout, layout scripts of commit 70cf3a9](layout_var_net.png)
+![var_net layout, layout scripts of commit bd991f1](layout_var_net.png)
 
 ## Model
 
@@ -496,30 +499,32 @@ list for the instance:
            .en(en), .b1(b1), .b0(b0), .clk_p(clk_p), .clk_n(clk_n));
 
 compiled with `-I model`. The files of this release were fitted to the
-tune, startup, pushing and cin benches of the CI run of commit 3c6277e.
+tune, startup, pushing and cin benches of the CI run of commit 4e60b6a
+(`meas.model --model-check` on that run's folders, commit 12548cd).
 Fitted at tt (C per side, pF; VON and W, V):
 
 | band | C0 | DC_S1 | DC_S2 | DC_S3 | DC_S4 |
 |---|---|---|---|---|---|
-| 00 | 3.3050 | 0.1272 | 0.3244 | 0.3477 | 0.1163 |
-| 01 | 3.8458 | 0.1504 | 0.2989 | 0.3763 | 0.1061 |
-| 10 | 4.3979 | 0.1702 | 0.2767 | 0.4001 | 0.0974 |
-| 11 | 4.9485 | 0.1925 | 0.2513 | 0.4264 | 0.0880 |
-| VON_k | | 0.4133 | 0.5986 | 1.0599 | 1.2961 |
-| W_k | | 0.1236 | 0.1772 | 0.1734 | 0.1344 |
+| 00 | 3.2796 | 0.1422 | 0.2870 | 0.3930 | 0.1068 |
+| 01 | 3.8207 | 0.1749 | 0.2509 | 0.4223 | 0.0984 |
+| 10 | 4.3734 | 0.2025 | 0.2198 | 0.4466 | 0.0912 |
+| 11 | 4.9247 | 0.2340 | 0.1840 | 0.4735 | 0.0835 |
+| VON_k | | 0.4216 | 0.5702 | 1.0421 | 1.2793 |
+| W_k | | 0.1339 | 0.1762 | 0.1820 | 0.1263 |
 
 Other parameters of the five files:
 
 | corner | VDD0 V | KPUSH MHz/V, bands 00/01/10/11 | T_START_NS | C_IN_PF |
 |---|---|---|---|---|
-| tt | 1.80 | -16.7 / -13.5 / -11.0 / -8.7 | 6.70 | 25.5 |
-| ss_cold | 1.71 | -42.3 / -30.0 / -22.8 / -17.2 | 8.39 | 26.7 |
-| ss_hot | 1.71 | -17.4 / -13.3 / -10.7 / -8.5 | 8.52 | 26.4 |
-| ff_cold | 1.89 | -18.3 / -13.9 / -10.8 / -8.3 | 5.69 | 24.6 |
-| ff_hot | 1.89 | -0.1 / -0.1 / 0.0 / +0.3 | 6.17 | 24.3 |
+| tt | 1.80 | -15.6 / -12.7 / -10.2 / -8.0 | 6.78 | 25.6 |
+| ss_cold | 1.71 | -39.2 / -28.2 / -21.5 / -16.2 | 8.56 | 26.8 |
+| ss_hot | 1.71 | -15.8 / -12.3 / -10.0 / -7.9 | 8.65 | 26.5 |
+| ff_cold | 1.89 | -17.5 / -13.0 / -10.0 / -7.5 | 5.75 | 24.6 |
+| ff_hot | 1.89 | +0.5 / +0.4 / +0.5 / +0.7 | 6.24 | 24.4 |
 
 **The check.** The tune bench's post script (meas.model) fits the model
-at its corner to that run's sweep (every point, 0.2 to 1.5 V, all bands:
+at its corner to that run's sweep (every point of its grid, all bands:
+CI's 19 a band from 0.3 to 1.4 V, or the 26 of `make tune`;
 least squares of the relative error in C with non-negative swings), runs
 the model in Icarus at every sweep point from 0.3 to 1.4 V in every band,
 fit points included, and takes each frequency from 64 periods of clk_p.
@@ -528,16 +533,17 @@ f_transistor (locked row model_freq, at most 1.0%), the same for the
 committed file of the corner, model_committed_err_pct (project row, at
 most 1.0% at every corner), and the fitted model's Kvco max/min over 0.5
 to 1.2 V on a 5 mV grid from clk_p edges, model_kvco_ratio (project row,
-at most 2.2 at tt). In the CI run of commit 93368ab (the same sweep as
-that of 3c6277e, to the last digit):
+at most 2.2 at tt). In the CI run of commit 4e60b6a (the committed
+files it read were those fitted before the gate resistors were halved;
+the files fitted in that run, committed since, have its model_err_pct):
 
 | corner | model_err_pct | model_committed_err_pct | model_kvco_ratio (5 mV) | tune kvco_ratio (50 mV) |
 |---|---|---|---|---|
-| tt | 0.0025 | 0.0025 | 1.312 | 1.278 |
-| ss_cold | 0.0055 | 0.0055 | 1.300 | 1.296 |
-| ss_hot | 0.0014 | 0.0014 | 1.249 | 1.246 |
-| ff_cold | 0.0041 | 0.0041 | 1.986 | 1.849 |
-| ff_hot | 0.0018 | 0.0018 | 1.871 | 1.744 |
+| tt | 0.0022 | 0.2717 | 1.312 | 1.277 |
+| ss_cold | 0.0020 | 0.3050 | 1.325 | 1.317 |
+| ss_hot | 0.0008 | 0.1699 | 1.257 | 1.255 |
+| ff_cold | 0.0031 | 0.3653 | 1.995 | 1.856 |
+| ff_hot | 0.0006 | 0.1919 | 1.877 | 1.754 |
 
 The 5 mV grid finds |Kvco| extremes between the 50 mV points, so the
 model's ratio is the larger; the 2.2 of the specification holds for both.
@@ -575,7 +581,7 @@ b1 b0. en follows en_req three edges later, b1 b0 follow band_req four
 edges later. The band holds while enabled unless a new request has passed
 its synchroniser. ready rises READY_CYCLES = 20 reference cycles (200 ns)
 after enable or after a band change, and falls at once on a band change
-or on disable: the worst start-up of the startup bench is 8.52 ns (ss_hot),
+or on disable: the worst start-up of the startup bench is 8.65 ns (ss_hot),
 and with vctrl stiff the varactor gates then bring the frequency within
 1e-4 in about 35 ns (band 00 at 0.3 V from its operating point, ss_hot,
 run D of Settling); twice their sum is 87 ns, and the controller's bench
@@ -602,7 +608,8 @@ times the routed block with its SPEF, one corner loaded at a time, with a
 requests and reset are asynchronous (5 ns max delay, no hold check) and
 the outputs have 2 ns of output delay.
 
-In the CI run of commit 93368ab (bench flow): no routing violations;
+In the CI run of commit 93368ab (bench flow; the run of 4e60b6a printed
+the same violations, slacks and core area): no routing violations;
 worst slack 0.632 ns at the slow corner (hold; setup 4.388 ns) and
 0.159 ns at the fast corner (hold, a synchroniser's flop-to-flop path;
 setup 4.733 ns); 813 um2 of cells at 47% utilisation in a core of
@@ -612,12 +619,12 @@ slip ctrl_ready_early (ready not restarted on a band change) gave 90
 failed checks in the same run.
 
 ## Plots
-Written by doc/plots.py from the CI run of commit 3c6277e (spec folder of
+Written by doc/plots.py from the CI run of commit 4e60b6a (spec folder of
 that run, each plot footnoted with it); the layouts from the gds of
-`make layout`, layout scripts of commit 70cf3a9:
+`make layout`, layout scripts of commit bd991f1:
 
-    python3 doc/plots.py SPEC --run "CI run of commit 3c6277e, 2026-12-24 (vco_core and var_net extracted)" \
-        --layouts "Magic layout from layout/ of commit 70cf3a9, unchanged to 3c6277e"
+    python3 doc/plots.py SPEC --run "CI run of commit 4e60b6a, 2026-12-25 (vco_core and var_net extracted)" \
+        --layouts "Magic layout from layout/ of commit bd991f1, unchanged to 4e60b6a"
 
 - tuning.png: f against Vctrl, four bands, at tt, ss_hot (least f_high)
   and ff_hot (greatest f_low), with the 2.20 and 2.60 GHz lines.
