@@ -338,7 +338,8 @@ it, or "not built yet" with the signoff/pending key that lists it.
        and the split per bench before and after (failure notes, "CI over
        its time budget", attempt 5). Clean-clone CI of commit 4e60b6a:
        SIGNOFF PASS, 835 reference runs of CPU against 600 (open:
-       pending key ``ci-budget``) and 119 of wall time against 124 (met).
+       pending key ``ci-budget``) and 119 of wall time against 124 (met);
+       of commit 0a6a90c, 850 and 120.
    * - H2
      - The var_net ladder's 1.0 mA runs through single via2 stacks,
        about twice the kit's rating, and vco_core's 4.5 mA through

@@ -1,16 +1,21 @@
 #!/usr/bin/env python3
 """Write the README's Results section from a sign-off run.
 
-Usage: python3 doc/results.py RUN [--schematic SCH] --commit C --date D --wall S --cpu M --verdict V --budget B
+Usage: python3 doc/results.py RUN [--schematic SCH] --commit C --date D --wall MIN --cpu MIN
+       --verdict V --ref-s S --cpu-refs N --wall-refs N
 
 RUN is the spec folder of a whole `signoff run signoff/alyon.toml` (its
 table.md and values.csv); SCH, if given, the spec folder of a `signoff sim
 ... --schematic` run of the same commit's benches, shown in brackets. Replaces the README's
-text from "## Results" up to the next "## " heading. B is the budget line
-that .ci/run printed, in reference runs.
+text from "## Results" up to the next "## " heading. The wall and CPU
+minutes, the reference run and the budget figures are those .ci/run printed.
+The planted faults come from the run's report.json (RUN/../report.json)
+and from vco_core's (RUN/../../vco_core/report.json).
 """
 
 import argparse
+import json
+import textwrap
 import csv
 import collections
 import re
@@ -91,6 +96,30 @@ def flow_figures(run):
             f" fast (setup and hold, 5% derate), core {figs['core_area_um2']:.0f} um2."]
 
 
+def fault_text(run):
+    """The planted faults as signoff judged them in the run."""
+    report = json.loads((Path(run).parent / "report.json").read_text())
+    items = report["checks"]["faults"]["items"]
+    caught = [f"{i['name']} ({i['text'].split(': ', 1)[0].replace('caught by spec:', '')}: "
+              f"{i['text'].split(': ', 1)[1].split(' (')[0]})" for i in items if i["status"] == "pass"]
+    missed = [i["name"] for i in items if i["status"] != "pass"]
+    text = "Planted faults of the whole oscillator, each caught in this run: " + ", ".join(caught) + "."
+    if missed:
+        text += " Not caught: " + ", ".join(missed) + "."
+    core = Path(run).parent.parent / "vco_core" / "report.json"
+    if core.exists():
+        for i in json.loads(core.read_text())["checks"]["faults"]["items"]:
+            how = i["text"].split(": ", 1)[0].replace("caught by ", "")
+            text += (f" In vco_core's analog configuration {i['name']} was "
+                     + (f"caught by {how}." if i["status"] == "pass" else "not caught."))
+    return "\n".join(textwrap.wrap(text + (
+        " Before the"
+        " whole oscillator, `make test` runs the analog configurations of vco_core and"
+        " var_net (DRC in the kit's KLayout deck and Magic, LVS in netgen, extraction and"
+        " each block's row) and stops on a failure. The stretch targets missed are printed"
+        " and gate nothing."), 74))
+
+
 def section(a):
     table = (Path(a.run) / "table.md").read_text().strip().splitlines()
     # signoff calls a netlist with any schematic block "schematic"; here
@@ -103,8 +132,10 @@ def section(a):
         "## Results",
         "",
         f"Written by doc/results.py from the clean-clone `.ci/run` of commit {a.commit}",
-        f"({a.date}): verdict {a.verdict}, {a.wall} s of wall time and {a.cpu}",
-        f"CPU-minutes on 8 cores ({a.budget}). Every row ran with vco_core and var_net",
+        f"({a.date}): verdict {a.verdict}, {a.wall} minutes of wall time and {a.cpu}",
+        f"CPU-minutes on 8 cores: {a.cpu_refs} reference runs of {a.ref_s} CPU-s against CI's",
+        f"budget of 600{' (not met: signoff/pending, ci-budget)' if float(a.cpu_refs) > 600 else ''}, and {a.wall_refs} of wall time",
+        f"against 124{' (not met)' if float(a.wall_refs) > 124 else ''}. Every row ran with vco_core and var_net",
         "extracted (Magic, wiring capacitance) and tail_mirror, band_bank and",
         "clk_buf from their schematics; signoff's status column says \"on the",
         "schematic\" for any netlist with a schematic block, which is left out",
@@ -138,6 +169,7 @@ def section(a):
     extra = bench_figures(a.run) + flow_figures(a.run)
     if extra:
         out += [""] + extra
+    out += ["", fault_text(a.run)]
     out += ["", "Open rows and their reasons: signoff/pending, which CI prints.", "", ""]
     return "\n".join(out)
 
@@ -146,7 +178,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("run")
     ap.add_argument("--schematic")
-    for k in ("commit", "date", "wall", "cpu", "verdict", "budget"):
+    for k in ("commit", "date", "wall", "cpu", "verdict", "ref-s", "cpu-refs", "wall-refs"):
         ap.add_argument("--" + k, required=True)
     ap.add_argument("--readme", default="README.md")
     a = ap.parse_args()

@@ -41,10 +41,10 @@ flow/. The datasheet in doc/ is the reference manual.
 
 ## Results
 
-Written by doc/results.py from the clean-clone `.ci/run` of commit 4e60b6a
-(2026-12-25): verdict SIGNOFF PASS, 28.5 minutes of wall time and 200.2
-CPU-minutes on 8 cores: 835 reference runs of 14.39 CPU-s against CI's
-budget of 600 (not met: signoff/pending, ci-budget), and 119 of wall time
+Written by doc/results.py from the clean-clone `.ci/run` of commit 0a6a90c
+(2026-12-25): verdict SIGNOFF PASS, 27.8 minutes of wall time and 196.7
+CPU-minutes on 8 cores: 850 reference runs of 13.88 CPU-s against CI's
+budget of 600 (not met: signoff/pending, ci-budget), and 120 of wall time
 against 124. Every row ran with vco_core and var_net
 extracted (Magic, wiring capacitance) and tail_mirror, band_bank and
 clk_buf from their schematics; signoff's status column says "on the
@@ -61,7 +61,7 @@ here. Rows with one corner name it in their reason.
 | Buffer duty cycle into its load at 2.4 GHz | at least 45, at most 55 | 49.085 | % | ss_hot | 49.085 | 50.231 | met |
 | Frequency pushing \|df/dVDD\| at Vctrl 0.8 V, worst band | at most 60 | 39.183 | MHz/V | ss_cold | 0.69792 | 39.183 | met |
 | Supply current at 1.8 V, 27 C, typical | at most 9 | 7.1861 | mA | tt | 7.1861 | 7.1861 | met |
-| Model frequency against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0030719 | % | ff_cold | 0.0006186 | 0.0030719 | met |
+| Model frequency against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0030685 | % | ff_cold | 0.0006186 | 0.0030685 | met |
 | Coverage, low edge, typical corner | at most 2.2 | 2.0869 | GHz | tt | 2.0869 | 2.0869 | met |
 | Coverage, high edge, typical corner | at least 2.6 | 2.7384 | GHz | tt | 2.7384 | 2.7384 | met |
 | Coverage continuous, typical corner | at least 0 | 47.205 | MHz | tt | 47.205 | 47.205 | met |
@@ -80,7 +80,7 @@ here. Rows with one corner name it in their reason.
 | Core negative conductance (gm_n + gm_p)/2 less the pairs' output conductance, ss_hot and ff_hot (design review R6) | at least 13.5 | 14.927 | mS | ff_hot | 14.927 | 15.226 | met |
 | Band bank: capacitance step of bit 1 over that of bit 0 at 2.4 GHz, 2 by units; 3% of bit 1's 1.17 pF moves band 10's edges by about 10 MHz, inside the least overlap of 11.5 MHz | at least 1.94, at most 2.06 | 2.007 |  | ff_hot | 1.9936 | 2.007 | met |
 | Highest voltage on a band-bank switch node while oscillating; the kit rates nfet_01v8 at 1.95 V (second review, case 1) | at most 1.95 | 1.9044 | V | ff_hot | 1.1601 | 1.9044 | met |
-| Shipped model, the corner's committed parameter file, against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.36534 | % | ff_cold | 0.16993 | 0.36534 | met |
+| Shipped model, the corner's committed parameter file, against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0030685 | % | ff_cold | 0.0006186 | 0.0030685 | met |
 | Model's Kvco max/min over Vctrl 0.5 to 1.2 V on a 5 mV grid, worst band, typical | at most 2.2 | 1.3119 |  | tt | 1.3119 | 1.3119 | met |
 | vctrl pin capacitance at 1 MHz, greatest over Vctrl 0.3 to 1.4 V and bands 00, 11 (the project's own target for the loop filter, stretch, not a gate) | at most 15 | 26.807 | pF | ss_cold | 24.351 | 26.807 | missed (stretch) |
 
@@ -105,7 +105,7 @@ Per corner, from the same run (extracted core):
 | supply current mA | 7.19 |  |  |  |  |
 | phase noise est. dBc/Hz | -111.9 | -113.6 | -113.2 | -110.6 | -109.9 |
 | model error, fitted, % | 0.0022 | 0.0020 | 0.0008 | 0.0031 | 0.0006 |
-| model error, committed file, % | 0.2717 | 0.3050 | 0.1699 | 0.3653 | 0.1919 |
+| model error, committed file, % | 0.0022 | 0.0020 | 0.0008 | 0.0031 | 0.0006 |
 | model Kvco ratio, 5 mV grid | 1.312 |  |  |  |  |
 
 Duty over the 10 fixed-seed mismatch samples at tt, extracted core: 48.87 to 50.63 %.
@@ -115,19 +115,14 @@ vctrl pin at 1 MHz, least capacitance over Vctrl 0.3 to 1.4 V (bench cin): tt 19
 iref pin at the operating point, the sink's compliance (bench idd): tt 0.611 V.
 Controller through OpenROAD (bench flow): 0 routing violations, worst slack 0.632 ns slow and 0.159 ns fast (setup and hold, 5% derate), core 1745 um2.
 
-Planted faults, each caught in this run: ctrl_ready_early (ctrl_bench,
-90 failed checks), tail_switch_polarity (core_gneg_ss_hot, -0.08 mS at
-ss_hot), bank_bit0_size (bank_step_ratio, 0.944 to 0.953 over the
-corners); and in vco_core's analog configuration core_mim_via_missing
-(LVS). Before the whole oscillator, `make test` runs the analog
+Planted faults of the whole oscillator, each caught in this run:
+bank_bit0_size (bank_step_ratio: 0.94426), ctrl_ready_early (ctrl_bench:
+90), tail_switch_polarity (core_gneg_ss_hot: -0.08230463 mS). In
+vco_core's analog configuration core_mim_via_missing was caught by
+lvs:vco_core. Before the whole oscillator, `make test` runs the analog
 configurations of vco_core and var_net (DRC in the kit's KLayout deck and
 Magic, LVS in netgen, extraction and each block's row) and stops on a
-failure; both gave SIGNOFF PASS. The two stretch targets missed, phase
-noise and the vctrl pin's capacitance, are printed and gate nothing. The
-committed model files were fitted before the gate resistors were halved
-(commit bd991f1); their error above, at most 0.37%, is that of the files
-this run read. They were refitted to this run since (commit 12548cd),
-whose fitted error is the row above it, at most 0.0031%.
+failure. The stretch targets missed are printed and gate nothing.
 
 Open rows and their reasons: signoff/pending, which CI prints.
 

@@ -430,7 +430,10 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   (70 ns holds), with an empty HOME: SIGNOFF PASS for vco_core, var_net
   and the whole oscillator, 28.5 minutes of wall time and 200.2
   CPU-minutes on 8 cores, the reference run 14.39 CPU-s: CPU 835
-  reference runs against 600, wall 119 against 124. The run of commit
+  reference runs against 600, wall 119 against 124; that of commit
+  0a6a90c (documents and the refitted model files since), SIGNOFF PASS,
+  27.8 minutes and 196.7 CPU-minutes, reference run 13.88 CPU-s: CPU 850,
+  wall 120. The run of commit
   94aa925 (60 ns holds, the one point at ss_cold unsettled) took 175.9
   CPU-minutes, 695 reference runs of 15.20 CPU-s. Against about 1,250
   before (the review's figure for 3db226c; the table's sum on this
