@@ -11,12 +11,12 @@ simulated with them extracted (capacitance only); tail_mirror, band_bank
 and clk_buf are schematic, and the inductor is a lumped 2 nH with Q 12.
 Unless a figure names another run, it comes from the clean-clone CI run
 of commit 4e60b6a (`.ci/run`, 2026-12-25; verdict SIGNOFF PASS, 28.5
-minutes and 200.2 CPU-minutes on 8 cores), the run of the README's
-results until commit 0a6a90c, whose run gave the same transistor
-figures to the last digit, on the circuit with the varactor gate
-resistors halved (commit bd991f1). Figures that name commit 3c6277e are from the circuit before
-that change; the same rows on the all-schematic netlist are in the README
-of commit dc05785.
+minutes and 200.2 CPU-minutes on 8 cores), on the circuit with the
+varactor gate resistors halved (commit bd991f1). The README's results
+come from the run of commit 0a6a90c, whose transistor figures are the
+same to the last digit. Figures that name commit 3c6277e are from the
+circuit before the change; the same rows on the all-schematic netlist
+are in the README of commit dc05785.
 Targets not met stand in signoff/pending.
 
 ## What it is
