@@ -14,6 +14,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
 from meas import idd, model, pushing, startup  # noqa: E402
 from meas.core import (FREQ_TOL, IDD_TOL, Window, check_density, check_periods,  # noqa: E402
@@ -21,6 +22,7 @@ from meas.core import (FREQ_TOL, IDD_TOL, Window, check_density, check_periods, 
 from meas.duty import duty_run  # noqa: E402
 from meas.tune import band_figures, coverage  # noqa: E402
 from meas.wave import MeasError  # noqa: E402
+from test_model import write_table  # noqa: E402
 
 COMMITTED_TT = ROOT / "model" / "alyon_vco_tt.svh"
 F0 = 2.4e9
@@ -468,14 +470,6 @@ def committed_table():
     p = model.read_svh(COMMITTED_TT)
     v = np.array(CI_GRID)
     return {b: (v, model.freq(p, v, b) / SCALE) for b in range(4)}
-
-
-def write_table(path, table):
-    with open(path, "w") as out:
-        out.write("band,vctrl_v,f_hz\n")
-        for b, (v, f) in table.items():
-            for vi, fi in zip(v, f):
-                out.write(f"{b},{vi:.2f},{fi:.6f}\n")
 
 
 def error_rows(out):
