@@ -3,8 +3,8 @@ Review table
 
 One row for each finding of the project's design review. R1 to R10 are in
 its section "Design review of the plan". Cases 1 to 4 come from the second
-review of the plan, filed as the issue "Cases from a second review of the
-plan", and section "Review of the first cut" refers to them. F1 to F8 are in
+review of the plan ("Cases from a second review of the plan"), and
+section "Review of the first cut" refers to them. F1 to F8 are in
 "Review of the first cut", G1 to G5 in "Review of the revised plan", H1 to
 H16 in "Review of the finished design" and J1 to J5 in "Review of revision
 3". Severity: blocking if the finding makes a locked row fail or hides a
@@ -13,7 +13,7 @@ to fail; minor for style and documents. "Covered by" names the benches,
 sign-off rows, [[fault]] entries and tests as read in the repository; a
 figure names the run that made it. "open" says what is missing. For H1 to
 H16 and J1 to J5 it gives the status instead: "done" or "partly done"
-for a repair made in the issue "CI at half its cost", with what covers
+for a repair made since the review, with what covers
 it, or "not built yet" with the signoff/pending key that lists it.
 
 .. list-table::
@@ -316,11 +316,11 @@ it, or "not built yet" with the signoff/pending key that lists it.
        corner's committed parameter file and holds ready to that corner's
        T_START_NS plus 75 ns.
    * - G5
-     - The issues' wording could be read two ways: which points the
+     - The plan's wording could be read two ways: which points the
        model is checked on, a row that "may" exist, a target inside a
        list of gates.
      - minor
-     - Wording fixed in the issues. The model is checked on every
+     - Wording fixed in the plan. The model is checked on every
        sweep point (G1); the pin capacitance target is a stretch row
        (``vctrl_cin_max``).
      - None needed (wording). Model rows ``model_freq``,
@@ -378,7 +378,7 @@ it, or "not built yet" with the signoff/pending key that lists it.
      - Known-answer tests for each kind of mutant; truncated tables
        fail.
      - Done: tests/test_meas_known.py, 46 known-answer tests, one or more
-       for each kind the issue lists (coverage edges and overlap at fixed
+       for each kind H6 lists (coverage edges and overlap at fixed
        points, the monotonic check at a band's top, >= against >, least
        samples and periods, the settling spread, the supply's current,
        the amplitude's window, start-up's limit and window, pushing's
@@ -415,7 +415,7 @@ it, or "not built yet" with the signoff/pending key that lists it.
        values each, this table's F6 figures and R7 stale, DRC and LVS
        claimed in the README for a run where the datasheet said they
        were not in it, the iref pin voltage from an unnamed scratch
-       run, limits named after the issue that set them instead of as
+       run, limits named after the request that set them instead of as
        the specification's.
      - minor
      - One value a constant, every figure with its run, the project's
@@ -425,9 +425,8 @@ it, or "not built yet" with the signoff/pending key that lists it.
        resistors were halved included (run D); F6 and R7 with their run;
        the datasheet and the README agree on DRC and LVS; the iref pin
        voltage printed by the idd bench (0.611 V at tt in the CI run of
-       commit 4e60b6a); the pending list's figures from that run; no
-       project file speaks of a work order, and a limit is the
-       specification's.
+       commit 4e60b6a); the pending list's figures from that run; every
+       limit named as the specification's.
    * - H11
      - layout/merge_fingers.py keys devices by name alone and copies
        '+' continuation lines as they are, so two subcircuits with
@@ -455,9 +454,9 @@ it, or "not built yet" with the signoff/pending key that lists it.
        chains, every netlist and Tcl script opens with a summary, the
        duty deck carries an essay, the datasheet opens with provenance.
      - minor
-     - A style pass on each file the next issues touch.
-     - Not built yet: a style pass on each file that the next issues
-       touch. Nothing checks it; only reading keeps it (F4).
+     - A style pass on each file that later work touches.
+     - Not built yet: a style pass on each file that later work
+       touches. Nothing checks it; only reading keeps it (F4).
    * - H15
      - A newcomer's first commands: ``make test`` stops without pytest;
        ``make tune`` runs at TEMP=500, drops an empty TEMP, starts with

@@ -314,7 +314,7 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   one deck at once, 1.3 times). The budget needs about half of today's
   CPU time. Faster gates would need a smaller R_g, which the network's
   Q >= 40 sets, and the lock sets the sweep's five corners.
-- Attempt 5 (this issue; commits 8214a58, 2b8b8d9, a13b521, d13bf2c,
+- Attempt 5 (commits 8214a58, 2b8b8d9, a13b521, d13bf2c,
   bd991f1, a60106d, 94aa925). The unit first: a reference run, one tune
   point of commit 3db226c's netlists frozen in tests/cases/refrun, which
   `.ci/run` times (least of three) before anything else. Then:
