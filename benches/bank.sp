@@ -7,7 +7,7 @@ vb1 vdd b1_n 0
 xdb0 b0_n 0 0 vdd vdd b0 sky130_fd_sc_hd__inv_1
 xdb1 b1_n 0 0 vdd vdd b1 sky130_fd_sc_hd__inv_1
 
-* tank nodes at a common mode of 0.6 V with a differential ac drive
+* tank nodes near the oscillating tank's mean, differential ac drive
 vcm cm 0 0.6
 vacp outp cm dc 0 ac 0.5
 vacn outn cm dc 0 ac -0.5

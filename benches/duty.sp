@@ -19,8 +19,7 @@ xdb1 b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
 vvc vf 0 0.8
 r3 vf vctrl 500
 c3 vctrl vss 20p
-* the filter's source stiff over the first 40 ns: start-up moves the
-* varactors' charge, which through r3 alone would take about 27 ns to settle
+* r3 bypassed until 40 ns: start-up's kick settles at the source
 s3 vf vctrl hold vss stiff
 vhold hold vss pwl(0 1 40n 1 40.1n 0)
 .model stiff sw vt=0.5 vh=0.1 ron=1m roff=1e12
@@ -61,8 +60,7 @@ alter r3 r=1m
 * whose middle is nearest 2.4 GHz holds it. Only 01 and 10 are tried,
 * the nearest at every corner; a wrong band fails the post's frequency
 * check, never passes (failure notes, CI over its time budget).
-* 10's middle lies at least 130 MHz below 01's at every corner, so 01
-* within 50 MHz of 2.4 GHz is the nearer and 10 is not run
+* 01 within 50 MHz: 10 lies 130 MHz or more below, not run
 foreach band 1 2
   if $bandbest = 1
     if $best < 50e6

@@ -20,8 +20,7 @@ xdb1 b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
 vvc vf 0 0.8
 r3 vf vctrl 500
 c3 vctrl vss 20p
-* the filter's source stiff over the first 40 ns: start-up moves the
-* varactors' charge, which through r3 alone would take about 27 ns to settle
+* r3 bypassed until 40 ns: start-up's kick settles at the source
 s3 vf vctrl hold vss stiff
 vhold hold vss pwl(0 1 40n 1 40.1n 0)
 .model stiff sw vt=0.5 vh=0.1 ron=1m roff=1e12

@@ -20,10 +20,8 @@ case $grid in
   *) echo "tune.sh: TUNE_GRID must be ci or full, not '$grid'" >&2; exit 1 ;;
 esac
 
-# first hold 90 ns from the operating point (start-up and the gates'
-# relaxation), then hold_ns a point; vctrl ramps over 0.5 ns. from 0.80 V on
-# segment 3 moves ltop, which the ladder restores with about 12 ns: 8 ns
-# more; a 100 mV step doubles what is left to settle: 10 ns more
+# holds: 90 ns from the operating point, then hold_ns; 8 ns more from
+# 0.80 V (segment 3 kicks ltop), 10 ns more after a 100 mV step; 0.5 ns ramps
 first_ns=90
 ramp_ns=0.5
 holds=$(awk -v vs="$volts" -v h0="$first_ns" -v h="$hold_ns" -v r="$ramp_ns" 'BEGIN {

@@ -6,8 +6,9 @@ Reads DIR/tune_b{B}_v{V}.dat (time, v(outp), v(outn)) for band codes B = 0..3
 (b1b0 as an integer, 0 the highest band) and every Vctrl of the grid; a
 missing, repeated or off-grid point fails. Grid ci (the default, 19 points a
 band): 0.30, 0.40, 0.50 to 1.20 V in 50 mV steps, 1.30, 1.40. Grid full (26
-points, the specification's sweep): 0.20 to 1.40 V in 50 mV steps and 1.50. Each point's frequency is taken only once settled
-(meas.core: three 20-cycle windows spaced max(tau, 20 cycles), agreement and
+points, the specification's sweep): 0.20 to 1.40 V in 50 mV steps and 1.50.
+Each point's frequency is taken only once settled (meas.core: three
+20-cycle windows spaced max(tau, 20 cycles), agreement and
 projected drift within 1e-4); amplitude per side is half the peak-to-peak of
 v(outp) and of v(outn) over the last window. With --table FILE the
 frequencies go to FILE (band, vctrl_v, f_hz) for the model's fit (meas.model).
