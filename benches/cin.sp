@@ -9,13 +9,15 @@ iiref iref 0 50u
 ven vdd en_n {vdd}
 vb0 vdd b0_n 0
 vb1 vdd b1_n 0
+vpd vdd pd_n 0
 xden en_n vss vss vdd vdd en sky130_fd_sc_hd__inv_1
+xdpd pd_n vss vss vdd vdd pd sky130_fd_sc_hd__inv_1
 xdb0 b0_n vss vss vdd vdd b0 sky130_fd_sc_hd__inv_1
 xdb1 b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
 
 vvc vctrl 0 dc 0.3 ac 1
 
-xdut vdd vss vctrl iref en b0 b1 clk_p clk_n alyon_vco
+xdut vdd vss vctrl iref en b0 b1 clk_p clk_n pd alyon_vco
 
 * clock loads: inputs of 2 x clkinv_4 and 20 fF of wire
 cload_p clk_p vss 40f

@@ -4,10 +4,12 @@ vdd vdd 0 {vdd}
 * en from a kit inverter; the source sets en's level
 ven vdd en_n {vdd}
 xden en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+vpd vdd pd_n 0
+xdpd pd_n 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 iiref iref 0 50u
 * stands for var_net's ladder: 752 ohm, 0.752 V at the 1.0 mA ladder leg
 rlad ltop 0 752
-xtm iref en tailm ltop vdd 0 tail_mirror
+xtm iref en tailm ltop vdd 0 pd tail_mirror
 vtail tailm tail 0
 xcore outp outn tail vdd 0 vco_core
 

@@ -10,7 +10,9 @@ iiref iref 0 50u
 ven vdd en_n {vdd}
 vb0 vdd b0_n {@B0@*vdd}
 vb1 vdd b1_n {@B1@*vdd}
+vpd vdd pd_n 0
 xden en_n vss vss vdd vdd en sky130_fd_sc_hd__inv_1
+xdpd pd_n vss vss vdd vdd pd sky130_fd_sc_hd__inv_1
 xdb0 b0_n vss vss vdd vdd b0 sky130_fd_sc_hd__inv_1
 xdb1 b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
 
@@ -18,7 +20,7 @@ xdb1 b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
 * 0.5 ns after each hold; tune.sh writes the schedule
 vvc vctrl 0 pwl(@PWL@)
 
-xdut vdd vss vctrl iref en b0 b1 clk_p clk_n alyon_vco
+xdut vdd vss vctrl iref en b0 b1 clk_p clk_n pd alyon_vco
 
 * clock loads: inputs of 2 x clkinv_4 and 20 fF of wire
 cload_p clk_p vss 40f

@@ -1,11 +1,18 @@
-.subckt clk_buf outp outn en clk_p clk_n vdd vss
+.subckt clk_buf outp outn en clk_p clk_n vdd vss pd
 * two equal channels: a symmetric load on the tank
 * load per output: 2 x sky130_fd_sc_hd__clkinv_4 and 20 fF of wire
-xchp outp en clk_p vdd vss clk_buf_ch
-xchn outn en clk_n vdd vss clk_buf_ch
+xchp outp on clk_p vdd vss clk_buf_ch
+xchn outn on clk_n vdd vss clk_buf_ch
+* on = en and not pd: pd stops the self-biased stages whatever en
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xonp on enb p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xonq p1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xonn on enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xonm on pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends clk_buf
 
-.subckt clk_buf_ch tank en clk vdd vss
+.subckt clk_buf_ch tank on clk vdd vss
 * four inversions: clk in phase with its tank node
 * one p/n ratio in every stage: no duty skew stage by stage
 * coupling mim 45 fF: under 10 fF on the tank
@@ -17,10 +24,10 @@ xp1 y1 x vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
 xn1 y1 x s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* en = 0: footer off, y1 held high, clk low
-xnf s1 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+* on = 0: footer off, y1 held high, clk low
+xnf s1 on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpu y1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xpu y1 on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 * taper x2 a stage into about 40 fF
 xp2 y2 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2

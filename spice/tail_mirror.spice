@@ -1,12 +1,15 @@
-.subckt tail_mirror iref en tail ltop vdd vss
+.subckt tail_mirror iref en tail ltop vdd vss pd
 * unit: pfet_01v8 24/0.75, 6 fingers of 4 um
 * iref pin a vsg below vdd: the sink complies down to 0.4 V
 
+* input switch, 250 uA: pd releases the pin
+xsrc sref pd vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24
++ ad=13.92 as=15.08 pd=102.96 ps=111.54
 * input diode, 1 unit at the pin's 50 uA
-xmin iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.75 nf=6
+xmin iref iref sref vdd sky130_fd_pr__pfet_01v8 w=24 l=0.75 nf=6
 + ad=3.48 as=4.64 pd=25.74 ps=34.32
 * x4 copy into the nfet mirror
-xmx nx iref vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.75 nf=24
+xmx nx iref sref vdd sky130_fd_pr__pfet_01v8 w=96 l=0.75 nf=24
 + ad=13.92 as=15.08 pd=102.96 ps=111.54
 * lvt, long: small vdsat, r sits 0.25 V up at ss_cold
 xmn1 nx nx vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=2 nf=40
@@ -44,7 +47,7 @@ xi3n enb e2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8
 xi4p e3 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xi4n e3 e1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* ladder leg, 40 units, 1.0 mA, always on: no precharge
+* ladder leg, 40 units, 1.0 mA, on in standby: no precharge
 * r_lad 200 ohm (5 x 1 kohm): same vsg per unit as m_ref
 xrla vdd sl vss sky130_fd_pr__res_high_po_1p41 l=3.13
 xrlb vdd sl vss sky130_fd_pr__res_high_po_1p41 l=3.13
@@ -61,4 +64,18 @@ xcf2 lg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf3 lg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf4 lg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf5 lg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* power-down: pb to vdd, so the tail, ladder and reference are off
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupb pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nx to vss: the input switch's leakage mirrors no current
+xdnx nx pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wake bypass across r_f while wk decays into pd
+xbyp r wk lg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xuwk wk pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* r_w c_w about 3.6 us
+xrwk wk pd vss sky130_fd_pr__res_high_po_0p35 l=998
+xcw1 wk vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcw2 wk vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends tail_mirror
