@@ -1,9 +1,10 @@
-idd: supply current at 1.8 V, 27 C, typical, every band, and with en = 0
+idd: supply current active in every band, in standby (en = 0) and in power-down (pd = 1)
 .include ../spice/alyon_vco.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-iiref iref 0 50u
+* 50 uA sink that complies down to 0.1 V: in power-down the pin falls
+biref iref 0 i = 50u * min(1, max(v(iref), 0) / 0.1)
 
 * pins from kit inverters, each source setting its pin's level; drivers
 * and loads on their own supply, since their current is not the ip's
@@ -11,14 +12,16 @@ vddl vddl 0 {vdd}
 ven vddl en_n {vdd}
 vb0 vddl b0_n 0
 vb1 vddl b1_n 0
+vpd vddl pd_n 0
 xden en_n vss vss vddl vddl en sky130_fd_sc_hd__inv_1
+xdpd pd_n vss vss vddl vddl pd sky130_fd_sc_hd__inv_1
 xdb0 b0_n vss vss vddl vddl b0 sky130_fd_sc_hd__inv_1
 xdb1 b1_n vss vss vddl vddl b1 sky130_fd_sc_hd__inv_1
 
 * vctrl stiff: the pin draws no dc current
 vvc vctrl 0 0.8
 
-xdut vdd vss vctrl iref en b0 b1 clk_p clk_n alyon_vco
+xdut vdd vss vctrl iref en b0 b1 clk_p clk_n pd alyon_vco
 
 * load per output: 2 x clkinv_4 and 20 fF of wire
 xlp1 clk_p vss vss vddl vddl lp1 sky130_fd_sc_hd__clkinv_4
@@ -48,26 +51,23 @@ echo "iref_pin_v = $&iref_v"
 let vdd_v = v(vdd)
 set vdd_s = "$&vdd_v"
 
-* standby, band 00: from a transient, since a failed operating point can
-* leave logic metastable; reference and ladder leg stay on
+* standby, band 00: reference and ladder leg on
 alter ven dc=0
 alter @ikick[pulse] = [ 0 0 0 20p 20p 160p 1 ]
 tran 0.1n 100n
-linearize vdd#branch
-let ioff = -vdd#branch
-let ia = mean(ioff[400,699])
-let ib = mean(ioff[700,1000])
-let spread = abs(ia - ib)/ib
-if spread > 1e-3
-  echo "idd: standby current not settled: 40-70 ns and 70-100 ns differ by $&spread"
-  * voids the run
-  let idd_off_ma = standby_not_settled
-else
-  let idd_off_ma = ib*1000
-  echo "idd_off_ma = $&idd_off_ma"
-end
+wrdata idd_standby.dat vdd#branch
+destroy all
+
+* power-down, en low and en high
+alter vpd dc=$vdd_s
+tran 1n 200n
+wrdata idd_pd_en0.dat vdd#branch iref
 destroy all
 alter ven dc=$vdd_s
+tran 1n 200n
+wrdata idd_pd_en1.dat vdd#branch iref
+destroy all
+alter vpd dc=0
 alter @ikick[pulse] = [ 0 5m 0 20p 20p 160p 1 ]
 
 * oscillating, vctrl 0.8 V
@@ -84,7 +84,8 @@ foreach band 0 1 2 3
     alter vb0 dc=$vdd_s
     alter vb1 dc=$vdd_s
   end
-  tran 5p 80n 0 5p
+  * 10 ps steps: the current within 0.01% of 5 ps, at half the cost
+  tran 10p 80n 0 10p
   let outp = v(xdut.outp)
   let outn = v(xdut.outn)
   wrdata idd_b{$band}.dat outp outn vdd#branch

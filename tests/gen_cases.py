@@ -326,6 +326,70 @@ def write_idd(path, f, i_avg):
     steady(path, f, extra_fn=extra)
 
 
+# standby and power-down: i(vdd) = -(I + ripple), the ripple 40 whole periods
+# over the run, so that each quarter averages to I exactly; the larger
+# power-down current second in the base set, first in the overlay
+IDD_MODES = {"standby": 1.41e-3, "pd_en0": 2.2e-8, "pd_en1": 3.1e-8}
+IDD_PD_EN0_WORSE = 4.4e-8
+IDD_PIN_V = 3.0e-4
+
+
+def write_still(path, i_avg, ripple, pin=True, drift=0.0, t_end=200e-9, n=401):
+    t = np.linspace(0.0, t_end, n)
+    i = i_avg + ripple * np.sin(2 * np.pi * 40 * t / t_end) + drift * t / t_end
+    names, cols = ["i(vdd)"], [t, -i]
+    if pin:
+        names.append("v(iref)")
+        cols.append(np.full(t.size, IDD_PIN_V))
+    write_wrdata(path, names, cols, vfmt="%.10g")
+
+
+def write_idd_modes(d):
+    write_still(d / "idd_standby.dat", IDD_MODES["standby"], 2e-6, pin=False)
+    write_still(d / "idd_pd_en0.dat", IDD_MODES["pd_en0"], 5e-9)
+    write_still(d / "idd_pd_en1.dat", IDD_MODES["pd_en1"], 5e-9)
+
+
+# ----------------------------------------------------------------------------
+# wake: each tap k settles as V_k (1 - a_k exp(-(t - t0) / tau_k)) after pd
+# falls through vdd/2 at t0 (linear fall over 2 ns centred there); the taps
+# start at 0 (a_k = 1). The last to enter the tolerance is tap2, in the
+# middle: wake = tau_2 ln(V_2 / tol). pb settles with its own tau.
+
+WAKE = dict(vdd=1.8, t0=60e-9, t_end=4e-6, n=4001, tol_mv=5.0,
+            op={"tap1": 0.44, "tap2": 0.54, "ltop": 0.76, "pb": 0.68},
+            tau={"tap1": 90e-9, "tap2": 150e-9, "ltop": 80e-9, "pb": 60e-9})
+
+
+def wake_expected_us():
+    w = WAKE
+    return max(w["tau"][k] * math.log(w["op"][k] / (w["tol_mv"] * 1e-3))
+               for k in ("tap1", "tap2", "ltop")) * 1e6
+
+
+def write_wake(d, tau_scale=None, pd_pulse=False):
+    w = WAKE
+    t = np.linspace(0.0, w["t_end"], w["n"])
+    pd = np.clip(0.5 - (t - w["t0"]) / 2e-9, 0.0, 1.0) * w["vdd"]
+    if pd_pulse:
+        pd = np.where((t > 2e-6) & (t < 2.1e-6), w["vdd"], pd)
+    cols, names = [t, pd], ["pd"]
+    after = np.clip(t - w["t0"], 0.0, None)
+    for k, vec in (("tap1", "xdut.xvar.tap1"), ("tap2", "xdut.xvar.tap2"),
+                   ("ltop", "xdut.ltop"), ("pb", "xdut.xmir.pb")):
+        tau = w["tau"][k] * ((tau_scale or {}).get(k, 1.0))
+        if k == "pb":
+            v = w["vdd"] + (w["op"][k] - w["vdd"]) * (1 - np.exp(-after / tau))
+        else:
+            v = w["op"][k] * (1 - np.exp(-after / tau))
+        names.append(vec)
+        cols.append(v)
+    names += ["xdut.xmir.lg", "xdut.xmir.wk", "iref"]
+    cols += [cols[-1] - 0.2, w["vdd"] * np.exp(-after / 3.6e-6), np.full(t.size, 1e-4)]
+    write_wrdata(d / "wake_tran.dat", names, cols, vfmt="%.10g")
+    (d / "wake_op.txt").write_text("".join(f"{k} {v}\n" for k, v in w["op"].items()))
+
+
 # ----------------------------------------------------------------------------
 # phase-noise estimate: three settled tank records at Vctrl 0.775, 0.8 and
 # 0.825 V (f0 at 0.8 V, f falling with |Kvco|), and the .noise outputs, one
@@ -410,7 +474,8 @@ CASE_DIRS = ["tune", *TUNE_WORST, *list(AMP_LEAST)[1:], "tune_nonmono_b0", "tune
              "tune_slow_b2", "tune_cut_b1", "tune_short_b1", "tune_nan_b0", "tune_timeback_b3",
              "slow_chirp", *DUTY, "duty_clk_off", "duty_cut", "startup", *STARTUP_WORST,
              "startup_never_b3", "startup_slow_b0", "push", *PUSH_WORST, "idd", *IDD_WORST,
-             "idd_sign_b1", "pnoise", *pnoise_bad()]
+             "idd_sign_b1", "idd_pd_en0_worse", "idd_pd_drift", "idd_pd_missing", "pnoise",
+             *pnoise_bad(), "wake", "wake_slow_end", "wake_pd_twice", "wake_op_missing"]
 
 
 def generate(root=CASES):
@@ -480,6 +545,20 @@ def generate(root=CASES):
         write_idd(root / case / f"idd_b{b}.dat", tune_f(TUNE[b], 0.8), i)
     f = tune_f(TUNE[1], 0.8)
     write_idd(root / "idd_sign_b1" / "idd_b1.dat", f, -IDD[1])
+    write_idd_modes(root / "idd")
+    write_still(root / "idd_pd_en0_worse" / "idd_pd_en0.dat", IDD_PD_EN0_WORSE, 5e-9)
+    write_still(root / "idd_pd_drift" / "idd_pd_en1.dat", IDD_MODES["pd_en1"], 0.0, drift=2e-8)
+    (root / "idd_pd_missing").mkdir()
+    (root / "idd_pd_missing" / "DROP").write_text("idd_pd_en0.dat\n")
+
+    # wake
+    write_wake(root / "wake")
+    (root / "wake_slow_end").mkdir()
+    write_wake(root / "wake_slow_end", tau_scale={"ltop": 12.0})
+    (root / "wake_pd_twice").mkdir()
+    write_wake(root / "wake_pd_twice", pd_pulse=True)
+    (root / "wake_op_missing").mkdir()
+    (root / "wake_op_missing" / "DROP").write_text("wake_op.txt\n")
 
     # phase-noise estimate
     pn = PNOISE

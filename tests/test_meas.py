@@ -553,12 +553,55 @@ def test_idd_worst_band(tmp_path, overlay, band):
     d = CASES / "idd" if overlay == "idd" else compose(tmp_path, "idd", overlay)
     rc, figs, out, err = run("meas.idd", d, "--tau-ns", g.IDD_TAU_NS)
     assert rc == 0, err
-    assert figs == {"idd_ma": pytest.approx(max(idd.values()) * 1e3, abs=1e-3)}
+    assert figs["idd_ma"] == pytest.approx(max(idd.values()) * 1e3, abs=1e-3)
+    assert set(figs) == {"idd_ma", "idd_standby_ma", "idd_pd_ua"}
 
 
 def test_idd_source_not_delivering_fails(tmp_path):
     assert_fails(run("meas.idd", compose(tmp_path, "idd", "idd_sign_b1"), "--tau-ns", g.IDD_TAU_NS),
                  "idd_b1.dat", "not negative")
+
+
+@pytest.mark.parametrize("overlay, en0", [(None, g.IDD_MODES["pd_en0"]),
+                                          ("idd_pd_en0_worse", g.IDD_PD_EN0_WORSE)])
+def test_idd_standby_and_power_down(tmp_path, overlay, en0):
+    d = compose(tmp_path, "idd", overlay)
+    rc, figs, out, err = run("meas.idd", d, "--tau-ns", g.IDD_TAU_NS)
+    assert rc == 0, err
+    assert figs["idd_standby_ma"] == pytest.approx(g.IDD_MODES["standby"] * 1e3, rel=1e-6)
+    assert figs["idd_pd_ua"] == pytest.approx(max(en0, g.IDD_MODES["pd_en1"]) * 1e6, rel=1e-4)
+
+
+def test_idd_power_down_drifting_fails(tmp_path):
+    assert_fails(run("meas.idd", compose(tmp_path, "idd", "idd_pd_drift"), "--tau-ns", g.IDD_TAU_NS),
+                 "idd_pd_en1.dat", "not settled")
+
+
+def test_idd_power_down_file_missing_fails(tmp_path):
+    assert_fails(run("meas.idd", compose(tmp_path, "idd", "idd_pd_missing"), "--tau-ns", g.IDD_TAU_NS),
+                 "idd_pd_en0.dat", "missing")
+
+
+# ----------------------------------------------------------------------------
+# wake from power-down
+
+def wake(d):
+    return run("meas.wake", d, "--tol-mv", g.WAKE["tol_mv"])
+
+
+def test_wake_slowest_tap_in_the_middle():
+    rc, figs, out, err = wake(CASES / "wake")
+    assert rc == 0, err
+    assert figs["wake_us"] == pytest.approx(g.wake_expected_us() - 0.0, abs=2e-3)
+    assert figs["pd_tap_max_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert set(figs) == {"wake_us", "pd_tap_max_mv"}
+
+
+@pytest.mark.parametrize("overlay, words", [("wake_slow_end", ["not settled"]),
+                                            ("wake_pd_twice", ["3 times"]),
+                                            ("wake_op_missing", ["wake_op.txt", "missing"])])
+def test_wake_refuses(tmp_path, overlay, words):
+    assert_fails(wake(compose(tmp_path, "wake", overlay)), *words)
 
 
 # ----------------------------------------------------------------------------

@@ -33,6 +33,10 @@ files to delete instead).
 | push, push_worst_b0, push_worst_b2 | lo/hi runs, dv 50 mV; 20, 30, 25, 45 MHz/V (worst last); band 0 at 55 (worst first); band 2 at 50 (worst in the middle) | 45, 55, 50 MHz/V |
 | idd, idd_worst_b0, idd_worst_b2 | i(vdd) = -(I + 2nd and 1st harmonic ripple), I 6.10, 6.45, 6.30, 6.62 mA (worst last); band 0 at 6.90 (first), band 2 at 6.80 (middle) | 6.62, 6.90, 6.80 mA |
 | idd_sign_b1 | band 1 with the sign reversed | fail |
+| idd (modes) | standby and power-down runs: i(vdd) = -(I + ripple of 40 whole periods), standby 1.41 mA, power-down 22 nA with en low, 31 nA with en high (worst second) | 1.41 mA, 0.031 uA |
+| idd_pd_en0_worse, idd_pd_drift, idd_pd_missing | en low at 44 nA (worst first); en high drifting 20 nA over the run; the en-low file removed | 0.044 uA; fail; fail |
+| wake | taps 0.44, 0.54, 0.76 V rising as 1 - exp(-t/tau) with tau 90, 150, 80 ns after pd falls at 60 ns (slowest in the middle); tolerance 5 mV | wake 150 ns ln(0.54 / 5 mV), 0.702 us |
+| wake_slow_end, wake_pd_twice, wake_op_missing | ltop 12 times slower, still 12 mV out at 4 us; pd high again for 100 ns; the settled values removed | fail each |
 | pnoise | tank records at Vctrl 0.775, 0.8, 0.825 V (2400.3 MHz at 0.8 V, Kvco 210 MHz/V, 0.462/0.455 V per side); noise at 1 MHz of gates g0..g3 3.1, 4.0, 4.8, 4.3 nV/rtHz and taps t1..t3 2.7, 3.4, 3.0 nV/rtHz | each term as computed in the test |
 | pnoise_freq_t2, pnoise_garbled_g1, pnoise_cut_g2, pnoise_rows_g3, pnoise_nohead_t1, pnoise_vector_t3, pnoise_nan_g0 | one noise file each: at 10 MHz; a letter in a number; cut inside the number; two rows; no header; inoise_spectrum; NaN | fail, naming the file |
 
