@@ -5,6 +5,7 @@
 #   make tune                                  tt, 1.8 V, 27 C, Vctrl 0.20 to 1.50 V
 #   make tune CORNER=ss VDD=1.71 TEMP=-20      any process with supply and temperature
 #   make startup | make pnoise-est             same CORNER/VDD/TEMP options
+#   make wake-osc                              pd falling, then en, to the frequency; not in CI
 #   make model-check CORNER=ss VDD=1.71 TEMP=-20   fits the model on CI's grid, writes model/
 #   make crossings                             the four crossings of benches/crossings.toml, not in CI
 #   make layout                                draws vco_core and var_net into build/layout
@@ -45,7 +46,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 endif
 
 # refusals
-corner_targets := tune startup pnoise-est model-check
+corner_targets := tune startup pnoise-est model-check wake-osc
 kit_targets    := $(corner_targets) crossings layout signoff test
 given = $(filter command environment override,$(firstword $(origin $(1))))
 corners = tt ss ff $(filter-out tt,$(shell awk '/^\[\[corner\]\]/ { c = 1; next } /^\[/ { c = 0 } c && /^name *=/ { split($$0, q, "\""); print q[2] }' $(CONFIG) signoff/alyon.limits.toml))
@@ -91,7 +92,7 @@ endif
 endif
 endif
 
-.PHONY: tune startup pnoise-est model-check crossings test signoff lock unit help layout
+.PHONY: tune startup pnoise-est model-check wake-osc crossings test signoff lock unit help layout
 .SECONDARY:
 
 MAGIC   ?= magic
@@ -156,6 +157,11 @@ startup: layout | $(python_ready)
 
 pnoise-est: layout | $(python_ready)
 	@$(call report,pnoise,post.log,$(pnoise_first_line))
+
+# the oscillating wake: en 0, 300 and 600 ns after pd falls, against a
+# start from standby
+wake-osc: layout | $(python_ready)
+	@$(call report,wake_osc,post.log)
 
 # the tune bench fits the model and prints it against the transistors; the
 # startup, pushing and cin benches give the file its start-up time, pushing
