@@ -3,6 +3,7 @@ module model_points;
   real vdd, vss = 0.0, vctrl, iref = 50e-6;
   logic en = 1'b0, b1 = 1'b0, b0 = 1'b0;
   logic clk_p, clk_n;
+  logic pd = 1'b0;
 
   alyon_vco #(
 `include "params.svh"

@@ -29,7 +29,12 @@ module alyon_vco #(
   parameter real C_IN_PF = 25.5,
   // below this iref sink, A, the model stops: half the 50 uA input
   // requirement, a model choice and not a simulated threshold
-  parameter real IREF_MIN_A = 25e-6
+  parameter real IREF_MIN_A = 25e-6,
+  // below this supply the model stops; a model choice, under the
+  // 1.71 v corners
+  parameter real VDD_MIN_V = 1.6,
+  // pd falling to a valid frequency; placeholder
+  parameter real T_WAKE_NS = 2000.0
 ) (
   input  real  vdd,
   input  real  vss,
@@ -39,75 +44,142 @@ module alyon_vco #(
   input  logic b1,
   input  logic b0,
   output logic clk_p,
-  output logic clk_n
+  output logic clk_n,
+  input  logic pd
 );
 
   localparam real PI = 3.14159265358979;
+  localparam real FS_PER_NS = 1e6;
+  // delays round to whole fs
+  localparam real TOL_FS = 0.5;
 
   function automatic real seg(input real v, input real von, input real w);
     return 1.0 / (1.0 + $exp(-(v - von) / w));
   endfunction
 
   // tank capacitance per side, F
-  function automatic real c_tank(input real v, input integer band);
+  function automatic real c_tank(input real v, input logic [1:0] band);
     real s1, s2, s3, s4;
     s1 = seg(v, VON_S1, W_S1);
     s2 = seg(v, VON_S2, W_S2);
     s3 = seg(v, VON_S3, W_S3);
     s4 = seg(v, VON_S4, W_S4);
     case (band)
-      0: return 1e-12 * (C0_B0_PF + DC_B0_S1_PF * s1 + DC_B0_S2_PF * s2 + DC_B0_S3_PF * s3 + DC_B0_S4_PF * s4);
-      1: return 1e-12 * (C0_B1_PF + DC_B1_S1_PF * s1 + DC_B1_S2_PF * s2 + DC_B1_S3_PF * s3 + DC_B1_S4_PF * s4);
-      2: return 1e-12 * (C0_B2_PF + DC_B2_S1_PF * s1 + DC_B2_S2_PF * s2 + DC_B2_S3_PF * s3 + DC_B2_S4_PF * s4);
+      2'd0: return 1e-12 * (C0_B0_PF + DC_B0_S1_PF * s1 + DC_B0_S2_PF * s2 + DC_B0_S3_PF * s3 + DC_B0_S4_PF * s4);
+      2'd1: return 1e-12 * (C0_B1_PF + DC_B1_S1_PF * s1 + DC_B1_S2_PF * s2 + DC_B1_S3_PF * s3 + DC_B1_S4_PF * s4);
+      2'd2: return 1e-12 * (C0_B2_PF + DC_B2_S1_PF * s1 + DC_B2_S2_PF * s2 + DC_B2_S3_PF * s3 + DC_B2_S4_PF * s4);
       default: return 1e-12 * (C0_B3_PF + DC_B3_S1_PF * s1 + DC_B3_S2_PF * s2 + DC_B3_S3_PF * s3 + DC_B3_S4_PF * s4);
     endcase
   endfunction
 
-  function automatic real kpush(input integer band);
+  function automatic real kpush(input logic [1:0] band);
     case (band)
-      0: return 1e6 * KPUSH_B0_MHZ_V;
-      1: return 1e6 * KPUSH_B1_MHZ_V;
-      2: return 1e6 * KPUSH_B2_MHZ_V;
+      2'd0: return 1e6 * KPUSH_B0_MHZ_V;
+      2'd1: return 1e6 * KPUSH_B1_MHZ_V;
+      2'd2: return 1e6 * KPUSH_B2_MHZ_V;
       default: return 1e6 * KPUSH_B3_MHZ_V;
     endcase
   endfunction
 
   // f = 1 / (2 pi sqrt(L C / 2)): L across the two sides, C on each
-  function automatic real freq_hz(input real v, input integer band, input real supply);
+  function automatic real freq_hz(input real v, input logic [1:0] band, input real supply);
     return 1.0 / (2.0 * PI * $sqrt(1e-9 * L_NH * c_tank(v, band) / 2.0))
            + kpush(band) * (supply - VDD0);
   endfunction
 
-  wire runs = (en === 1'b1) && (iref >= IREF_MIN_A);
+  function automatic real later(input real a, input real b);
+    return a > b ? a : b;
+  endfunction
 
-  // envelope 1 - exp(-t / tau), 0.9 at T_START_NS; the buffers switch
-  // from there on, so the clocks start then
-  real t_on = 0.0, t_next, env = 0.0;
-  integer gen = 0, g;
-
-  always @(runs) begin
-    gen = gen + 1;
-    t_on = $realtime;
-    clk_p = 1'b0;
-    clk_n = 1'b0;
-    env = 0.0;
+  // parameter checks
+  initial begin
+    if (!(L_NH > 0.0 && T_START_NS > 0.0 && T_WAKE_NS >= 0.0 && C_IN_PF >= 0.0
+          && IREF_MIN_A > 0.0 && VDD_MIN_V > 0.0))
+      $fatal(1, "alyon_vco: a parameter out of range");
   end
 
+  // bias: pd low, supply and reference sink in range, since t_bias
+  // go: bias, en high and a known band, since t_go
+  // valid frequency from t_awake = t_bias + T_WAKE_NS
+  // first rising edge at t_start = max(t_go, t_awake) + T_START_NS,
+  // where the envelope 1 - exp(-t / tau) is 0.9
+  logic bias, go, bias_was, go_was, known, running, phase;
+  real now, t_bias, t_go, t_awake, t_start, t_next, t_due;
+
+  // next edge: half a period of the present band, vctrl and supply
+  task automatic edge_step();
+    phase = ~phase;
+    clk_p = phase;
+    clk_n = ~phase;
+    t_next = t_next + 0.5e15 / freq_hz(vctrl, {b1, b0}, vdd - vss);
+  endtask
+
+  // one process owns the clocks, so no enable races an edge
   initial begin
-    clk_p = 1'b0;
-    clk_n = 1'b0;
+    bias_was = 1'b0;
+    go_was = 1'b0;
+    running = 1'b0;
+    phase = 1'b0;
+    t_bias = 0.0;
+    t_go = 0.0;
+    t_next = 0.0;
     forever begin
-      wait (runs);
-      g = gen;
-      if (t_on + T_START_NS * 1e6 > $realtime) #(t_on + T_START_NS * 1e6 - $realtime);
-      t_next = $realtime;
-      while (gen == g) begin
-        env = 1.0 - $exp(-$ln(10.0) * ($realtime - t_on) / (T_START_NS * 1e6));
-        clk_p = ~clk_p;
-        clk_n = ~clk_p;
-        t_next = t_next + 0.5e15 / freq_hz(vctrl, {b1, b0}, vdd - vss);
-        #(t_next - $realtime);
+      now = $realtime;
+      known = !($isunknown(pd) || $isunknown(en) || $isunknown(b1) || $isunknown(b0));
+      bias = (pd === 1'b0) && (vdd - vss >= VDD_MIN_V) && (iref >= IREF_MIN_A);
+      go = bias && known && (en === 1'b1);
+      if (bias && !bias_was) t_bias = now;
+      if (go && !go_was) t_go = now;
+      bias_was = bias;
+      go_was = go;
+      t_awake = t_bias + T_WAKE_NS * FS_PER_NS;
+      t_start = later(t_go, t_awake) + T_START_NS * FS_PER_NS;
+      t_due = -1.0;
+      if (pd === 1'b1 || (bias && known && en === 1'b0)) begin
+        // power-down, standby
+        running = 1'b0;
+        clk_p = 1'b0;
+        clk_n = 1'b0;
+      end else if (!go || now < t_awake - TOL_FS) begin
+        // unknown or out-of-range input, waking
+        running = 1'b0;
+        clk_p = 1'bx;
+        clk_n = 1'bx;
+        if (go) t_due = t_awake;
+      end else if (now < t_start - TOL_FS) begin
+        // starting
+        running = 1'b0;
+        clk_p = 1'b0;
+        clk_n = 1'b0;
+        t_due = t_start;
+      end else begin
+        if (!running) begin
+          running = 1'b1;
+          phase = 1'b0;
+          t_next = t_start;
+        end
+        if (now >= t_next - TOL_FS) edge_step();
       end
+      // edges, the wake or the start, until an input changes; verilator
+      // cannot see that every delay here exceeds TOL_FS
+      /* verilator lint_off ZERODLY */
+      if (running)
+        fork
+          forever begin
+            #(t_next - $realtime);
+            edge_step();
+          end
+          @(pd, en, b1, b0, vdd, vss, iref);
+        join_any
+      else if (t_due > now)
+        fork
+          #(t_due - now);
+          @(pd, en, b1, b0, vdd, vss, iref);
+        join_any
+      else
+        @(pd, en, b1, b0, vdd, vss, iref);
+      /* verilator lint_on ZERODLY */
+      disable fork;
     end
   end
 

@@ -27,24 +27,24 @@ module tb_alyon_ctrl;
 
   logic clk_gen = 1'b0;
   logic clk_run = 1'b0;
-  logic clk_ref, rst_n, en_req;
+  logic clk_ref, rst_n, en_req, sleep_req;
   logic [1:0] band_req;
-  logic en, b1, b0, ready;
+  logic pd, en, b1, b0, ready;
   logic clk_p, clk_n;
 
   always #(T_REF_NS / 2) clk_gen = ~clk_gen;
   assign clk_ref = clk_run ? clk_gen : 1'bx;
 
   alyon_ctrl ctrl (
-    .clk_ref(clk_ref), .rst_n(rst_n), .en_req(en_req), .band_req(band_req),
-    .en(en), .b1(b1), .b0(b0), .ready(ready)
+    .clk_ref(clk_ref), .rst_n(rst_n), .en_req(en_req), .sleep_req(sleep_req),
+    .band_req(band_req), .pd(pd), .en(en), .b1(b1), .b0(b0), .ready(ready)
   );
 
   alyon_vco #(
 `include `VCO_PARAMS
   ) dut (
     .vdd(vdd), .vss(vss), .vctrl(vctrl), .iref(iref),
-    .en(en), .b1(b1), .b0(b0), .clk_p(clk_p), .clk_n(clk_n)
+    .en(en), .b1(b1), .b0(b0), .clk_p(clk_p), .clk_n(clk_n), .pd(pd)
   );
 
   int failures = 0;
@@ -67,6 +67,7 @@ module tb_alyon_ctrl;
   bit x_watch = 1'b0;
   logic [1:0] band_prev = 2'b00;
   logic en_prev = 1'b0;
+  logic pd_prev = 1'b0;
 
   always @(posedge en) begin
     t_event = $realtime;
@@ -93,8 +94,37 @@ module tb_alyon_ctrl;
 
   // icarus 13 reads $isunknown of a concatenation as always true
   function automatic bit out_x();
-    return (^{en, b1, b0, ready}) === 1'bx;
+    return (^{pd, en, b1, b0, ready}) === 1'bx;
   endfunction
+
+  // pd and en: en rises only a wake after pd fell, pd only an edge
+  // after en fell
+  real t_pd_fell = 0.0;
+  real t_en_fell = -1e9;
+  real t_en_rose = -1e9;
+  always @(pd) if (pd === 1'b0) t_pd_fell = $realtime;
+  always @(negedge en) t_en_fell = $realtime;
+  always @(posedge en) begin
+    real dt;
+    t_en_rose = $realtime;
+    dt = $realtime - t_pd_fell;
+    check(pd === 1'b0, "en rose while pd high");
+    check(dt > ctrl.WAKE_CYCLES * T_REF_NS - 0.5 && dt >= dut.T_WAKE_NS,
+          $sformatf("en rose %0.1f ns after pd fell, inside the wake count (%0d cycles) or the wake time (%0.1f ns)",
+                    dt, ctrl.WAKE_CYCLES, dut.T_WAKE_NS));
+  end
+  always @(posedge pd)
+    check(en === 1'b0 && $realtime - t_en_fell > T_REF_NS / 2,
+          "pd rose while en was high, or on en's edge");
+
+  // the model's clocks known whenever the controller's outputs are, and
+  // at 0 while asleep
+  always @(clk_p or clk_n) begin
+    if (x_watch && !out_x() && ($isunknown(clk_p) || $isunknown(clk_n)))
+      fail($sformatf("clocks %b %b unknown, pd en b1 b0 %b%b%b%b", clk_p, clk_n, pd, en, b1, b0));
+    if (pd === 1'b1 && (clk_p !== 1'b0 || clk_n !== 1'b0))
+      fail($sformatf("clocks %b %b while asleep", clk_p, clk_n));
+  end
 
   // outputs 1 ns after each reference edge, also while clk_ref is unknown
   initial begin
@@ -109,8 +139,11 @@ module tb_alyon_ctrl;
         if ({b1, b0} != band_prev && en && en_prev)
           check(!ready, "ready still high after a band change");
         if (!en) check(!ready, "ready high while disabled");
+        if (pd) check(!en && clk_p === 1'b0 && clk_n === 1'b0, "en high or a clock while asleep");
+        check(pd === pd_prev || en === en_prev, "pd and en changed on one edge");
         band_prev = {b1, b0};
         en_prev = en;
+        pd_prev = pd;
       end
       #(T_REF_NS);
     end
@@ -127,7 +160,7 @@ module tb_alyon_ctrl;
   task automatic wait_ready(input string what);
     int n;
     n = 0;
-    while (ready !== 1'b1 && n < ctrl.READY_CYCLES + 20) begin
+    while (ready !== 1'b1 && n < ctrl.WAKE_CYCLES + ctrl.READY_CYCLES + 20) begin
       @(posedge clk_gen);
       n++;
     end
@@ -192,7 +225,7 @@ module tb_alyon_ctrl;
       begin : watch
         forever begin
           @(clk_p or clk_n);
-          if (clk_p || clk_n) ran = 1'b1;
+          if (clk_p !== 1'b0 || clk_n !== 1'b0) ran = 1'b1;
         end
       end
       cycles(20);
@@ -201,11 +234,81 @@ module tb_alyon_ctrl;
     check(!ran && en === 1'b0 && ready === 1'b0, {what, ": clock or ready with en low"});
   endtask
 
+  // sleep_req raised: en falls first, then pd; clocks at 0 while asleep
+  task automatic go_sleep(input string what);
+    int n;
+    sleep_req = 1'b1;
+    n = 0;
+    while (pd !== 1'b1 && n < 8) begin
+      @(posedge clk_gen);
+      n++;
+    end
+    #1;
+    check(pd === 1'b1 && en === 1'b0 && ready === 1'b0, {what, ": not asleep eight cycles after sleep_req"});
+    check_asleep(20, what);
+  endtask
+
+  task automatic check_asleep(input int n, input string what);
+    bit moved;
+    moved = 1'b0;
+    fork
+      begin : watch
+        forever begin
+          @(clk_p or clk_n or pd or en or ready);
+          if (clk_p !== 1'b0 || clk_n !== 1'b0 || pd !== 1'b1 || en !== 1'b0 || ready !== 1'b0) moved = 1'b1;
+        end
+      end
+      cycles(n);
+    join_any
+    disable watch;
+    check(!moved && clk_p === 1'b0 && clk_n === 1'b0 && pd === 1'b1,
+          {what, ": a clock, en or ready while asleep, or pd fell"});
+  endtask
+
+  // sleep_req dropped: pd falls within four cycles; en, if asked, one
+  // wake count later
+  task automatic wake(input string what);
+    int n;
+    real t0;
+    sleep_req = 1'b0;
+    n = 0;
+    while (pd !== 1'b0 && n < 4) begin
+      @(posedge clk_gen);
+      n++;
+    end
+    #1;
+    check(pd === 1'b0, {what, ": pd still high four cycles after sleep_req fell"});
+    t0 = t_pd_fell;
+    if (en_req === 1'b1) begin
+      n = 0;
+      while (en !== 1'b1 && n < ctrl.WAKE_CYCLES + 4) begin
+        @(posedge clk_gen);
+        n++;
+      end
+      #1;
+      check(en === 1'b1 && t_en_rose - t0 < (ctrl.WAKE_CYCLES + 1.5) * T_REF_NS,
+            $sformatf("%s: en %b %0.1f ns after pd fell, the wake count is %0d cycles",
+                      what, en, t_en_rose - t0, ctrl.WAKE_CYCLES));
+    end
+  endtask
+
+  // a band request n cycles after pd falls; the wake then ends on it
+  task automatic wake_band(input logic [1:0] band, input int n, input string what);
+    sleep_req = 1'b0;
+    @(negedge pd);
+    cycles(n);
+    #2.0;
+    band_req = band;
+    wait_ready(what);
+    check_freq(band, what);
+  endtask
+
   // every input unknown before and during reset, known inputs at release
-  task automatic reset_x(input bit stop_clock);
+  task automatic reset_x(input bit stop_clock, input bit sleep_at_release = 1'b0);
     x_watch = 1'b0;
     rst_n = 1'bx;
     en_req = 1'bx;
+    sleep_req = 1'bx;
     band_req = 2'bxx;
     if (stop_clock) clk_run = 1'b0;
     #(3.0 * T_REF_NS);
@@ -214,13 +317,14 @@ module tb_alyon_ctrl;
     #(2.0 * T_REF_NS);
     clk_run = 1'b1;
     cycles(3);
-    check({en, b1, b0, ready} === 4'b0000, "outputs not cleared in reset");
+    check({pd, en, b1, b0, ready} === 5'b00000, "outputs not cleared in reset");
     @(negedge clk_gen);
     en_req = 1'b0;
+    sleep_req = sleep_at_release;
     band_req = 2'b00;
     rst_n = 1'b1;
     cycles(5);
-    check({en, b1, b0, ready} === 4'b0000, "outputs after reset");
+    check({pd, en, b1, b0, ready} === {sleep_at_release, 4'b0000}, "outputs after reset");
   endtask
 
   initial begin
@@ -231,10 +335,10 @@ module tb_alyon_ctrl;
     // power-on reset
     reset_x(1'b1);
 
-    // enable on band 00
+    // enable on band 00, after the wake count
     en_req = 1'b1;
     cycles(4);
-    check(en === 1'b1, "en not raised three cycles after en_req");
+    check(en === 1'b0 && pd === 1'b0, "en raised, or pd high, inside the wake count after reset");
     wait_ready("enable");
     check_freq(2'b00, "enable, band 00");
 
@@ -301,6 +405,8 @@ module tb_alyon_ctrl;
     cycles(6);
     check({b1, b0} === 2'b11, "band not taken while disabled");
     en_req = 1'b1;
+    cycles(4);
+    check(en === 1'b1, "en not raised three cycles after en_req");
     wait_ready("enable on band 11");
     check_freq(2'b11, "enable, band 11");
 
@@ -315,10 +421,136 @@ module tb_alyon_ctrl;
     wait_ready("enable after reset");
     check_freq(2'b01, "enable after reset, band 01");
 
-    // disable at the end
+    // sleep from active and wake on the same band
+    go_sleep("sleep from active");
+    wake("wake");
+    wait_ready("wake");
+    check_freq(2'b01, "right after a wake, band 01");
+
+    // sleep during a band change, in both orders
+    band_req = 2'b10;
+    cycles(1);
+    go_sleep("sleep one cycle after a band request");
+    check({b1, b0} === 2'b10, "band request before sleep not taken");
+    wake("wake on band 10");
+    wait_ready("wake on band 10");
+    check_freq(2'b10, "right after a wake, band 10");
+    sleep_req = 1'b1;
+    cycles(1);
+    band_req = 2'b00;
+    go_sleep("band request one cycle after sleep");
+    check({b1, b0} === 2'b00, "band request during sleep entry not taken");
+    // and while asleep
+    band_req = 2'b11;
+    check_asleep(8, "band request while asleep");
+    check({b1, b0} === 2'b11, "band request while asleep not taken");
+    wake("wake on band 11");
+    wait_ready("wake on band 11");
+    check_freq(2'b11, "right after a wake, band 11");
+
+    // a band change during the wake: early in the count, with the wake,
+    // and landing one edge before, on and after en's edge
+    go_sleep("sleep before a wake with a band change");
+    wake_band(2'b01, 100, "band 01 early in the wake");
+    go_sleep("sleep");
+    band_req = 2'b10;
+    wake("band 10 requested with the wake");
+    wait_ready("band 10 requested with the wake");
+    check_freq(2'b10, "right after a wake, band 10 requested with it");
+    for (int k = -1; k <= 1; k++) begin
+      go_sleep("sleep");
+      wake_band(k < 0 ? 2'b01 : k > 0 ? 2'b00 : 2'b11, ctrl.WAKE_CYCLES - 3 + k,
+                $sformatf("band change landing %0d edges from en's", k));
+    end
+
+    // sleep_req again inside the wake count: pd rises at once, and the
+    // count starts over when it falls
+    go_sleep("sleep");
+    sleep_req = 1'b0;
+    cycles(100);
+    check(pd === 1'b0 && en === 1'b0, "not waking 100 cycles after sleep_req fell");
+    go_sleep("sleep_req again inside the wake count");
+    wake("wake after the second sleep_req");
+    wait_ready("wake after the second sleep_req");
+    check_freq(band_req, "after the second sleep_req");
+
+    // a sleep_req shorter than a cycle inside the wake count, at each phase
+    for (int ph = 0; ph < 10; ph += 3) begin
+      go_sleep("sleep");
+      sleep_req = 1'b0;
+      cycles(50);
+      #(ph + 0.5);
+      sleep_req = 1'b1;
+      #4.0;
+      sleep_req = 1'b0;
+      wait_ready($sformatf("wake after a 4 ns sleep_req at phase %0d ns", ph));
+      check_freq(band_req, $sformatf("after a 4 ns sleep_req at phase %0d ns", ph));
+    end
+
+    // en_req dropped inside the wake count: en stays low, then rises
+    // three cycles after en_req
+    go_sleep("sleep");
+    en_req = 1'b0;
+    wake("wake with en_req low");
+    cycles(ctrl.WAKE_CYCLES + 10);
+    check(en === 1'b0 && pd === 1'b0, "en raised without en_req after a wake");
+    en_req = 1'b1;
+    cycles(4);
+    check(en === 1'b1, "en not raised three cycles after en_req, awake");
+    wait_ready("en_req after a wake");
+    check_freq(band_req, "en_req after a wake");
+
+    // a sleep_req of one cycle while active: en falls and comes back
+    @(negedge clk_gen);
+    sleep_req = 1'b1;
+    @(negedge clk_gen);
+    sleep_req = 1'b0;
+    cycles(2);
+    #1;
+    check(en === 1'b0 && ready === 1'b0 && pd === 1'b0, "en not dropped, or pd raised, by a one-cycle sleep_req");
+    wait_ready("after a one-cycle sleep_req");
+    check_freq(band_req, "after a one-cycle sleep_req");
+
+    // reset in each state: active with ready, standby, asleep, waking
+    check(ready === 1'b1, "not active before the reset");
+    reset_x(1'b0);
+    en_req = 1'b1;
+    wait_ready("enable after a reset in active");
+    check_freq(2'b00, "after a reset in active");
+
+    en_req = 1'b0;
+    cycles(8);
+    check(en === 1'b0 && pd === 1'b0, "not in standby before the reset");
+    reset_x(1'b0);
+    check_off("after a reset in standby");
+    en_req = 1'b1;
+    wait_ready("enable after a reset in standby");
+    check_freq(2'b00, "after a reset in standby");
+
+    go_sleep("sleep before a reset");
+    reset_x(1'b0, 1'b1);
+    check_asleep(10, "asleep after a reset with sleep_req high");
+    reset_x(1'b0, 1'b0);
+    check(pd === 1'b0, "asleep after a reset with sleep_req low");
+    en_req = 1'b1;
+    wait_ready("enable after a reset in sleep");
+    check_freq(2'b00, "after a reset in sleep");
+
+    go_sleep("sleep before a reset in the wake");
+    sleep_req = 1'b0;
+    cycles(150);
+    check(pd === 1'b0 && en === 1'b0, "not waking before the reset");
+    reset_x(1'b0);
+    en_req = 1'b1;
+    band_req = 2'b10;
+    wait_ready("enable after a reset in the wake");
+    check_freq(2'b10, "after a reset in the wake");
+
+    // disable and sleep at the end
     en_req = 1'b0;
     cycles(4);
     check_off("final disable");
+    go_sleep("final sleep");
 
     $display("tb: corner %s, checks %0d, failures %0d, reset_unknown %0d",
              `CORNER, checks, failures, reset_unknown);
@@ -327,7 +559,7 @@ module tb_alyon_ctrl;
 
   // watchdog
   initial begin
-    #100us;
+    #400us;
     $display("FAIL %s %0.3f ns: watchdog, the bench did not finish", `CORNER, $realtime);
     $fatal(1);
   end
