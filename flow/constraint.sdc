@@ -15,13 +15,16 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.02 [all_outputs]
 
-# en_req, band_req and rst_n are asynchronous: the synchronisers take the
-# requests, and reset release moves only their first stages
-set async_in [get_ports {rst_n en_req band_req[*]}]
+# fanout limit; the kit's liberty gives none
+set_max_fanout 10 [current_design]
+
+# en_req, sleep_req, band_req and rst_n are asynchronous: the synchronisers
+# take the requests, and reset release moves only their first stages
+set async_in [get_ports {rst_n en_req sleep_req band_req[*]}]
 set_input_delay 0.0 -clock clk_ref $async_in
 set_max_delay 5.0 -ignore_clock_latency -from $async_in
 set_false_path -hold -from $async_in
 
-# en b1 b0 to the vco, ready to the pll's logic on clk_ref
+# pd en b1 b0 to the vco, ready to the pll's logic on clk_ref
 set_output_delay -max 2.0 -clock clk_ref [all_outputs]
 set_output_delay -min 0.0 -clock clk_ref [all_outputs]

@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # alyon_ctrl through the kit's stock openroad flow (sky130hd), then
-# opensta one corner at a time on the final layout and its spef.
+# opensta one corner at a time on the final layout and its spef; prints
+# routing violations, and at each corner the worst slack and the slew,
+# capacitance and fanout violations, and the core area.
 # usage: flow/flow.sh (from the project's root; works in $SIGNOFF_DIR)
 set -uo pipefail
 
@@ -17,9 +19,19 @@ die() { echo "flow: $*" >&2; exit 1; }
 for tool in make yosys openroad python3; do
   command -v "$tool" >/dev/null || die "$tool not found"
 done
-for f in rtl/alyon_ctrl.sv flow/config.mk flow/constraint.sdc; do
+for f in rtl/alyon_ctrl.sv flow/config.mk flow/constraint.sdc flow/check_types.py; do
   [ -f "$root/$f" ] || die "$f missing"
 done
+
+# a fresh run: the flow's folders and this script's files go first, and
+# every result read must be newer than this run's start
+rm -rf results logs reports objects make.log post_cts.tcl sta.tcl sta_*.log start.stamp \
+  || die "could not empty $run"
+touch start.stamp || die "no start stamp"
+fresh() {
+  [ -s "$1" ] || die "$1 missing"
+  [ "$1" -nt start.stamp ] || die "$1 is older than this run (stale)"
+}
 
 export ALYON_ROOT=$root
 export ALYON_SDC=$root/flow/constraint.sdc
@@ -45,9 +57,16 @@ echo "flow: make took $(( $(date +%s) - start )) s"
 
 res=results/sky130hd/alyon_ctrl/base
 logs=logs/sky130hd/alyon_ctrl/base
-for f in "$res/6_final.odb" "$res/6_final.spef" "$logs/5_2_route.json"; do
-  [ -s "$f" ] || die "$f missing"
+for f in "$res/6_final.odb" "$res/6_final.spef" "$logs/5_2_route.json" "$logs/6_report.log"; do
+  fresh "$f"
 done
+
+# one extraction, openrcx with the platform's single rule set
+rules=$(sed -n 's/^\[INFO RCX-0435\] Reading extraction model file \(.*\) \.\.\.$/\1/p' "$logs/6_report.log")
+[ -n "$rules" ] && [ "$(wc -l <<<"$rules")" -eq 1 ] || die "no single openrcx extraction in 6_report.log"
+grep -q '^\[INFO RCX-0431\] Defined process_corner X with ext_model_index 0$' "$logs/6_report.log" \
+  || die "no openrcx model 0 in 6_report.log"
+parasitics="6_final.spef, openrcx with $(basename "$rules") model 0 (the platform's one rule set), one extraction for both corners"
 
 # detailed router's violations at the end of routing
 viol=$(python3 -c '
@@ -69,7 +88,17 @@ check_setup -verbose
 puts "sta: check_setup done"
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
+puts "sta: check_types"
+report_check_types -max_slew -max_capacitance -max_fanout
+puts "sta: check_types done"
+puts "sta: violators"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "sta: violators done"
+puts [format "sta: counts slew %d cap %d fanout %d" [sta::max_slew_violation_count] \
+  [sta::max_capacitance_violation_count] [sta::max_fanout_violation_count]]
+puts "sta: annotation"
+report_parasitic_annotation
+puts "sta: annotation done"
 puts [format "sta: setup %.4f hold %.4f" [sta::worst_slack -max] [sta::worst_slack -min]]
 set block [ord::get_db_block]
 set dbu [[$block getDb] getTech]
@@ -81,7 +110,7 @@ EOF
 export FLOW_RESULTS=$run/$res
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 declare -A corner_lib=([slow]=sky130_fd_sc_hd__ss_100C_1v60.lib [fast]=sky130_fd_sc_hd__ff_n40C_1v95.lib)
-declare -A slack
+declare -A slack checks
 core=""
 for c in slow fast; do
   STA_LIB=$lib/${corner_lib[$c]} openroad -no_init -no_splash -threads 1 -exit sta.tcl >"sta_$c.log" 2>&1 \
@@ -99,6 +128,14 @@ if not (abs(s) < 1e3 and abs(h) < 1e3):
 print(f"{min(s, h):.4f}")
 ' "$s" "$h") || die "slack at $c unread ($s, $h)"
   echo "flow: $c setup $s ns, hold $h ns"
+  checks[$c]=$(python3 "$root/flow/check_types.py" "sta_$c.log") || die "slew, capacitance or fanout report at $c unread"
+  read -r vs vc vf <<<"${checks[$c]}"
+  echo "flow: $c violations: slew $vs, capacitance $vc, fanout $vf"
+  ann=$(sed -n '/^sta: annotation$/,/^sta: annotation done$/p' "sta_$c.log" \
+    | grep -E '^Found [0-9]+ (partially )?unannotated drivers\.$')
+  [ "$(wc -l <<<"$ann")" -eq 2 ] || die "no parasitic annotation report at $c"
+  read -r un part <<<"$(grep -o '[0-9]*' <<<"$ann" | tr '\n' ' ')"
+  echo "flow: $c parasitics: $parasitics; drivers unannotated $un, partly $part"
   core=$(sed -n 's/^sta: core \([0-9.]*\)$/\1/p' "sta_$c.log")
   grep '^Design area' "sta_$c.log" | sed 's/^/flow: /'
 done
@@ -107,4 +144,10 @@ done
 echo "route_violations = $viol"
 echo "worst_slack_slow_ns = ${slack[slow]}"
 echo "worst_slack_fast_ns = ${slack[fast]}"
+for c in slow fast; do
+  read -r vs vc vf <<<"${checks[$c]}"
+  echo "slew_violations_$c = $vs"
+  echo "cap_violations_$c = $vc"
+  echo "fanout_violations_$c = $vf"
+done
 echo "core_area_um2 = $core"
