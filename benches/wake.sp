@@ -47,7 +47,7 @@ destroy all
 
 * from a long power-down
 alter @vpd[pwl] = [ 0 $vdd_s 50n $vdd_s 50.1n 0 ]
-tran 2n 8u 0 5n
+tran 2n 40u 0 20n
 wrdata wake_tran.dat pd xdut.xvar.tap1 xdut.xvar.tap2 xdut.ltop xdut.xmir.pb xdut.xmir.lg xdut.xmir.wk iref
 .endc
 .end

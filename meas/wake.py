@@ -12,8 +12,9 @@ up to 420 MHz/V.
 
 Figures: wake_us, the last time after t0 at which any tap is more than T
 from its settled value (linear between points), less t0; pd_tap_max_mv,
-the highest tap just before t0 (power-down holds them at vss). Fails if a
-file, a name or a number is missing, if pd does not fall once, if the taps
+the highest tap 20 ns before t0 (power-down holds them at vss). Fails if a
+file, a name or a number is missing, if pd does not fall once or falls
+within 20 ns of the start, if the taps
 end the run more than T/10 from their settled values, or if they are never
 out of tolerance after t0 (the run did not start in power-down).
 """
@@ -28,6 +29,7 @@ from . import cli
 from .wave import MeasError, read_wrdata
 
 TAPS = ("tap1", "tap2", "ltop")
+PRE = 20e-9
 OP_NAMES = TAPS + ("pb",)
 VECS = {"tap1": "xdut.xvar.tap1", "tap2": "xdut.xvar.tap2", "ltop": "xdut.ltop",
         "pb": "xdut.xmir.pb", "lg": "xdut.xmir.lg", "wk": "xdut.xmir.wk", "iref": "iref",
@@ -86,6 +88,11 @@ def measure(d, tol):
     i = flips[0]
     t0 = t[i] + (t[i + 1] - t[i]) * (pd[i] - half) / (pd[i] - pd[i + 1])
     i0 = i + 1
+    pre = np.nonzero(t <= t0 - PRE)[0]
+    if pre.size == 0:
+        raise MeasError(f"{p}: pd falls {(t0 - t[0]) * 1e9:.3g} ns after the start, under"
+                        f" {PRE * 1e9:g} ns of power-down to read")
+    ip = pre[-1]
     err = np.max([np.abs(rec[VECS[n]] - op[n]) for n in TAPS], axis=0)
     end = err[-1]
     if end > tol / 10:
@@ -95,14 +102,14 @@ def measure(d, tol):
     if tw is None:
         raise MeasError(f"{p}: the taps are never {tol * 1e3:g} mV out after pd falls:"
                         f" the run did not start in power-down")
-    pd_tap = max(rec[VECS[n]][i] for n in TAPS)
+    pd_tap = max(rec[VECS[n]][ip] for n in TAPS)
     pb_t = last_out(t, np.abs(rec[VECS["pb"]] - op["pb"]), 0.01, i0)
     wk = rec[VECS["wk"]]
     low = np.nonzero((t > t0) & (wk < 1.0))[0]
     lines = [f"settled bias, pd low: tap1 {op['tap1']:.4f} V, tap2 {op['tap2']:.4f} V,"
              f" ltop {op['ltop']:.4f} V, pb {op['pb']:.4f} V",
-             f"pd falls at {t0 * 1e9:.2f} ns; taps before it at most {pd_tap * 1e3:.3f} mV,"
-             f" iref pin {rec['iref'][i] * 1e3:.3f} mV",
+             f"pd falls at {t0 * 1e9:.2f} ns; 20 ns before, taps at most {pd_tap * 1e3:.3f} mV,"
+             f" iref pin {rec['iref'][ip] * 1e3:.3f} mV",
              f"pb within 10 mV after {(pb_t - t0) * 1e6:.3f} us" if pb_t is not None else "pb never 10 mV out",
              f"bypass gate wk under 1.0 V after "
              + (f"{(t[low[0]] - t0) * 1e6:.3f} us" if low.size else "the run's end"),
