@@ -10,8 +10,8 @@ cycles at every rising crossing of v(outp) - v(outn); the run is within
 tolerance from the end of the last window more than 1e-3 off the reference.
 Its last 20 cycles must agree with the reference within 1e-4, or it fails.
 Prints, per run, that time from pd falling and from en; figure
-wake_osc_us, the largest time from pd falling, with the en delays in the
-table. Not a CI bench: make wake-osc runs it.
+wake_osc_us, the time from pd falling in the run with en raised at once
+(D = 0, which must be present). Not a CI bench: make wake-osc runs it.
 """
 
 from __future__ import annotations
@@ -45,7 +45,7 @@ def measure(d, t_pd):
         raise MeasError(f"{d}: no wakeosc_d*.dat")
     lines = [f"reference from standby {f_ref * 1e-9:.6f} GHz",
              " en after pd ns  ok after pd us  ok after en ns"]
-    worst = 0.0
+    first = None
     for dly, p in runs:
         rec = read_wrdata(p, ["v(outp)", "v(outn)"])
         tc = crossings(rec["time"], rec["v(outp)"] - rec["v(outn)"])
@@ -58,9 +58,12 @@ def measure(d, t_pd):
         t_ok = tc[bad[-1] + WIN] if bad.size else tc[WIN]
         t_en = t_pd + dly * 1e-9
         lines.append(f" {dly:13d}  {(t_ok - t_pd) * 1e6:13.4f}  {(t_ok - t_en) * 1e9:14.2f}")
-        worst = max(worst, t_ok - t_pd)
+        if dly == 0:
+            first = t_ok - t_pd
     cli.table(lines)
-    return [("wake_osc_us", worst * 1e6)]
+    if first is None:
+        raise MeasError(f"{d}: no run with en raised at once (wakeosc_d0.dat)")
+    return [("wake_osc_us", first * 1e6)]
 
 
 def main(argv=None):
