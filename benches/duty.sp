@@ -82,7 +82,7 @@ foreach band 1 2
     alter vb1 dc=$vdd_s
   end
   alter vvc dc=0.85
-  tran 5p 40n 0 5p
+  tran 10p 40n 0 10p
   let vd = v(xdut.outp) - v(xdut.outn)
   meas tran ta when vd=0 rise=1 td=25n
   meas tran tb when vd=0 rise=21 td=25n
@@ -120,7 +120,7 @@ if vn > 1.4
 end
 set vb = "$&vn"
 alter vvc dc=$vb
-tran 5p 40n 0 5p
+tran 10p 40n 0 10p
 let vd = v(xdut.outp) - v(xdut.outn)
 meas tran ta when vd=0 rise=1 td=25n
 meas tran tb when vd=0 rise=21 td=25n
@@ -140,7 +140,7 @@ while $it < 8
   end
   set vmid = "$&vn"
   alter vvc dc=$vmid
-  tran 5p 40n 0 5p
+  tran 10p 40n 0 10p
   let vd = v(xdut.outp) - v(xdut.outn)
   meas tran ta when vd=0 rise=1 td=25n
   meas tran tb when vd=0 rise=21 td=25n
@@ -160,11 +160,11 @@ while $it < 8
   set it = "$&itn"
 end
 echo "duty search: vctrl $vmid V gives $fmid Hz"
-* measured run through r3 once the oscillation is up; 5 ps steps read
-* the duty within 0.02 % of 2 ps steps (tt)
+* measured run through r3 once the oscillation is up; 10 ps steps read
+* the duty within 0.03 % of 5 ps steps (ss_hot)
 alter r3 r=500
 alter vvc dc=$vmid
-tran 5p 90n 0 5p
+tran 10p 90n 0 10p
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 wrdata duty.dat outp outn clk_p clk_n

@@ -53,7 +53,8 @@ foreach band 0 3
     alter vvc dc=$vc
     * the enable kicks vctrl through the varactors (about 27 ns to settle):
     * three 20 ns windows 30 ns apart after start-up
-    tran 5p 160n 0 5p
+    * 10 ps steps: t90 within 0.2 % of 5 ps (ss_hot)
+    tran 10p 160n 0 10p
     let outp = v(xdut.outp)
     let outn = v(xdut.outn)
     wrdata startup_b{$band}_v{$vc}.dat outp outn

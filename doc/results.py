@@ -39,6 +39,8 @@ PER_CORNER = [
     ("core_gneg_ss_hot", "core conductance mS", "{:.2f}"),
     ("tail_vsd_ss_cold", "tail Vsd V", "{:.3f}"),
     ("supply_current", "supply current mA", "{:.2f}"),
+    ("pd_current", "power-down current uA", "{:.3f}"),
+    ("wake_time", "wake us", "{:.3f}"),
     ("phase_noise", "phase noise est. dBc/Hz", "{:.1f}"),
     ("model_freq", "model error, fitted, %", "{:.4f}"),
     ("model_committed_err", "model error, committed file, %", "{:.4f}"),
@@ -67,9 +69,10 @@ def bench_figures(run):
     """Figures the benches print beside their rows: standby current, and the
     vctrl pin's least capacitance at 1 MHz."""
     out = []
-    off = printed(Path(run) / "idd" / "tt" / "run.log", "idd_off_ma")
-    if off is not None:
-        out.append(f"Supply current with en = 0 (bench idd, tt, extracted core): {off:.2f} mA.")
+    off = {c: printed(Path(run) / "idd" / c / "post.log", "idd_standby_ma") for c in CORNERS}
+    if all(v is not None for v in off.values()):
+        out.append("Supply current in standby, en = 0 (bench idd): "
+                   + ", ".join(f"{c} {v:.3f} mA" for c, v in off.items()) + ".")
     cmin = {c: printed(Path(run) / "cin" / c / "run.log", "cin_min_pf") for c in CORNERS}
     if all(v is not None for v in cmin.values()):
         out.append("vctrl pin at 1 MHz, least capacitance over Vctrl 0.3 to 1.4 V (bench cin): "
@@ -87,13 +90,15 @@ def flow_figures(run):
     logs = sorted(Path(run).glob("flow/**/command.log"))
     if not logs:
         return []
-    figs = {n: printed(logs[0], n) for n in ("route_violations", "worst_slack_slow_ns",
-                                              "worst_slack_fast_ns", "core_area_um2")}
+    names = ("route_violations", "worst_slack_slow_ns", "worst_slack_fast_ns", "core_area_um2")
+    counts = [f"{k}_violations_{c}" for c in ("slow", "fast") for k in ("slew", "cap", "fanout")]
+    figs = {n: printed(logs[0], n) for n in names + tuple(counts)}
     if any(v is None for v in figs.values()):
         return []
     return [f"Controller through OpenROAD (bench flow): {figs['route_violations']:.0f} routing violations,"
             f" worst slack {figs['worst_slack_slow_ns']:.3f} ns slow and {figs['worst_slack_fast_ns']:.3f} ns"
-            f" fast (setup and hold, 5% derate), core {figs['core_area_um2']:.0f} um2."]
+            f" fast (setup and hold, 5% derate), slew, capacitance and fanout violations"
+            f" {sum(figs[k] for k in counts):.0f} over both corners, core {figs['core_area_um2']:.0f} um2."]
 
 
 def fault_text(run):
