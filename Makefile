@@ -9,7 +9,8 @@
 #   make model-check CORNER=ss VDD=1.71 TEMP=-20   fits the model on CI's grid, writes model/
 #   make crossings                             the four crossings of benches/crossings.toml, not in CI
 #   make layout                                draws vco_core and var_net into build/layout
-#   make test                                  what CI runs
+#   make test                                  what CI runs: the lock, then the sign-off run with
+#                                              the unit tests and the drawn blocks' runs beside it
 #   make signoff                               the whole sign-off run
 #
 # CORNER is tt, ss, ff or a corner of signoff/alyon.toml (ss_cold ss_hot
@@ -194,7 +195,17 @@ signoff: layout | $(python_ready)
 	$(SIGNOFF) run signoff/var_net.toml
 	$(SIGNOFF) run $(CONFIG)
 
-# What CI runs: the measurement code's tests, the lock, then the whole
-# sign-off run (its verdict is OPEN while rows stand in signoff/pending;
-# FAIL or ERROR stops CI).
-test: unit lock layout signoff
+# What CI runs: the lock, then the whole sign-off run with the measurement
+# code's tests and the drawn blocks' own configurations beside it, each
+# into its log; any of them failing fails the target (the whole run's
+# verdict is OPEN while rows stand in signoff/pending; FAIL or ERROR fails)
+test: lock layout | $(python_ready)
+	@mkdir -p build/test; \
+	( $(PYTHON) -m pytest -q tests >build/test/unit.log 2>&1 ) & unit=$$!; \
+	( $(SIGNOFF) run signoff/vco_core.toml && $(SIGNOFF) run signoff/var_net.toml ) >build/test/blocks.log 2>&1 & blocks=$$!; \
+	$(SIGNOFF) run $(CONFIG); whole=$$?; \
+	wait $$unit; u=$$?; wait $$blocks; b=$$?; \
+	echo; echo "== unit tests: $(PYTHON) -m pytest -q tests"; cat build/test/unit.log; \
+	echo; echo "== signoff run of signoff/vco_core.toml, then signoff/var_net.toml"; cat build/test/blocks.log; \
+	echo; echo "unit tests exit $$u; vco_core and var_net exit $$b; whole oscillator exit $$whole"; \
+	[ $$u -eq 0 ] && [ $$b -eq 0 ] && [ $$whole -eq 0 ]

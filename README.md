@@ -15,7 +15,7 @@ the design-failure notes.
 ```
               vdd
                |
-   iref --> [tail_mirror] --en      (50 uA sink in; I_tail 4.5 mA, I_lad 1.0 mA out)
+   iref --> [tail_mirror] <-- en, pd  (50 uA sink in; I_tail 4.5 mA, I_lad 1.0 mA out)
               |tail    |ltop
               v        v
          [vco_core]  [var_net] <-- vctrl (gates via res_high_po, no DC current)
@@ -23,11 +23,12 @@ the design-failure notes.
               |                 |
            L 2 nH, Q 12 (lumped, between outp and outn)
               |                 |
-          [clk_buf] --en--> clk_p, clk_n  (each into 2 x sky130_fd_sc_hd__clkinv_4)
+          [clk_buf] <-- en, pd --> clk_p, clk_n  (each into 2 x sky130_fd_sc_hd__clkinv_4)
 ```
 
 Top cell `alyon_vco` (spice/alyon_vco.spice), ports
-`vdd vss vctrl iref en b0 b1 clk_p clk_n`; b1 b0 = 00 is the highest band.
+`vdd vss vctrl iref en b0 b1 clk_p clk_n pd`; b1 b0 = 00 is the highest band;
+pd = 1 powers it down to leakage whatever en is, en = 0 is standby.
 vco_core and var_net are drawn (layout/, one Magic script each; plots in
 doc/layout_vco_core.png and doc/layout_var_net.png) and every bench runs
 them from their extraction; tail_mirror, band_bank and clk_buf are
@@ -35,9 +36,9 @@ schematic.
 One block a file in spice/; benches in benches/; measurement code in meas/.
 model/alyon_vco.sv is the real-number SystemVerilog model with the top
 cell's ports and one committed parameter file a corner; rtl/alyon_ctrl.sv
-is the controller on the PLL's 100 MHz reference (synchronised enable and
-band requests, ready 200 ns after either), taken through OpenROAD by
-flow/. The datasheet in doc/ is the reference manual.
+is the controller on the PLL's 100 MHz reference (synchronised enable,
+sleep and band requests; en 1.5 us after pd falls, ready 200 ns after
+enable or a band change), taken through OpenROAD by flow/. The datasheet in doc/ is the reference manual.
 
 ## Results
 
@@ -141,13 +142,15 @@ to 1.2 V, 100 mV outside it, 0.3 and 1.4 V included);
 
     make test
 
-runs the measurement code's tests, the lock check, the drawn blocks' DRC,
-LVS and extraction, and the whole sign-off run (what CI runs). These take
+runs the lock check, then the whole sign-off run with the measurement
+code's tests and the drawn blocks' DRC, LVS, extraction and rows beside
+it, and fails if any of them fails (what CI runs). These take
 the same CORNER, VDD and TEMP options:
 
     make model-check CORNER=ss VDD=1.71 TEMP=-20   # fits the model at that corner, writes model/alyon_vco_ss_cold.svh
     make pnoise-est                                # phase noise at 1 MHz, a Leeson estimate from .noise
     make startup                                   # enable to 90% of final amplitude
+    make wake-osc                                  # pd falling, then en, to the frequency within 0.1%
 
 `make model-check` runs the tune, startup, pushing and cin benches, prints
 the fitted parameters and the model against the transistors point by
@@ -155,7 +158,8 @@ point, and writes the corner's parameter file (datasheet, Model).
 
 Tools the project needs: ngspice (45), Magic (draws vco_core and var_net
 from layout/*.tcl into build/layout and extracts them), netgen (LVS, run
-by signoff), Icarus Verilog (the model and the controller's bench),
+by signoff), Icarus Verilog 13 (the model and the controller's bench),
+Verilator (the model's lint),
 Yosys and OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (the
 controller's flow), Python 3 with numpy (and pytest for `make test`), GNU
 make, and `signoff`, the project's sign-off tool, which
