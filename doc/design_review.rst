@@ -354,13 +354,22 @@ it, or "not built yet" with the signoff/pending key that lists it.
      - major
      - Unknown or out-of-range inputs give unknown clocks, no
        zero-width edge, a model bench case each.
-     - Not built yet: pending key ``model-unknown-inputs``.
+     - Done: model/alyon_vco.sv takes pd; with pd = 0 an unknown en, b1
+       or b0, vdd under 1.6 V or iref under its threshold give unknown
+       clocks; one process owns the clocks, so no edge races the
+       enable. benches/model_cases.sv holds 20 cases with their answers,
+       run by the ctrl bench at every corner's parameters (row
+       model_cases); the model before the change fails 19 of them.
    * - H4
      - The datasheet says the model runs in Verilator, and ``verilator
        --lint-only`` fails on it (WIDTHEXPAND, ZERODLY).
      - major
      - Lint clean, or claim only Icarus. CI runs what is claimed.
-     - Not built yet: pending key ``model-lint``.
+     - Done: the ctrl bench runs ``verilator --lint-only -Wall --timing``
+       on the model and prints its warnings (row model_lint, 0 with
+       verilator 5.046 and 5.032 here); one waiver in the source,
+       ZERODLY around the clock's waits, each of which is at least
+       1 fs.
    * - H5
      - The flow bench reads only error lines: slew, capacitance and
        fanout violators pass unread, one typical SPEF serves both
@@ -369,7 +378,14 @@ it, or "not built yet" with the signoff/pending key that lists it.
      - major
      - Violation counts as figures with rows at zero, parasitics per
        corner stated, a stale or missing report fails.
-     - Not built yet: pending key ``flow-violation-counts``.
+     - Done: the flow bench prints slew, capacitance and fanout
+       violations at each corner from the final STA (rows at zero;
+       fanout against the constraint file's limit of 10, a project
+       choice, since the kit's Liberty sets none), fails on a missing
+       section, an unread line or a result older than the run, and
+       states its parasitics: one SPEF from OpenRCX serves both corners,
+       as the platform has one rule set (stated, not repaired);
+       tests/test_flow.py.
    * - H6
      - 29 of 51 single-line mutants of meas/ pass every test. A sweep
        table cut inside its last number still gives model figures, and
@@ -393,7 +409,12 @@ it, or "not built yet" with the signoff/pending key that lists it.
        93368ab).
      - major
      - A pd pin and mode.
-     - Not built yet: pending key ``power-down``.
+     - Done: pd, the last port of alyon_vco, tail_mirror and clk_buf;
+       rows pd_current_tt (1 uA), pd_current (20 uA), pd_taps_max and
+       wake_time (1.0 us); bench idd prints active, standby and
+       power-down currents from transients, bench wake the bias-only
+       wake; make wake-osc the oscillating one (figures: datasheet,
+       Modes).
    * - H8
      - The fault bank_bit0_size reruns the tune sweep at tt, about 25
        CPU-minutes.
@@ -485,7 +506,10 @@ it, or "not built yet" with the signoff/pending key that lists it.
        currents at corners other than tt, and how to choose a band.
      - minor
      - With the PLL pages.
-     - Not built yet: pending key ``pll-pages``.
+     - Partly done: the datasheet states Kvco's sign and the charge
+       pump's polarity, and the supply, standby and power-down currents
+       at every corner; how to choose a band stays with the PLL pages
+       (pending key ``pll-pages``).
    * - J1
      - The listed levers do not reach 150 CPU-minutes: 19 points with
        75 ns holds is about 77 CPU-minutes of tune, the other benches
@@ -496,8 +520,9 @@ it, or "not built yet" with the signoff/pending key that lists it.
        make target; settling errors stay well inside the least margin;
        the measured split comes first; ci-budget stays pending with the
        best figure if the budget is still missed.
-     - Done as far as the budget allows: no wake bench is built yet
-       (``power-down``); the settling tolerance stays 1e-4 with its
+     - Done as far as the budget allows: the wake bench is bias-only
+       (about one reference run a corner) and make wake-osc runs the
+       oscillating wake outside CI; the settling tolerance stays 1e-4 with its
        error budget in the failure notes (at most about half the least
        Kvco-ratio margin); the split was measured first; ``ci-budget``
        stays pending with the best figure, 835 reference runs (H1).
@@ -510,16 +535,21 @@ it, or "not built yet" with the signoff/pending key that lists it.
      - The bypass holds at least 600 ns at ss_cold, timed by the
        controller through a pin or by an internal delay sized for the
        slowest corner; a bias-only wake run sweeps it.
-     - Not built yet: pending key ``power-down``. The datasheet's
-       Settling now gives the filter's time constant at tt from a
-       scratch run on commit 3db226c, in line with this finding.
+     - Done: a bypass nfet across the filter resistor whose gate decays
+       through 1 Mohm into pd, so that it lets go 1.8 to 2.5 us after pd
+       falls, after pb has settled; swept in the bias-only wake bench
+       (failure notes, "Wake: the bypass must hold until pb has
+       settled"); wake 0.25 to 0.40 us (row wake_time); planted fault
+       wake_bypass_short.
    * - J3
      - pd never reached clk_buf: with en = 1 and pd = 1 the buffers'
        first stages sit at their trip points, 0.38 mA at tt and 1.24 mA
        at ff_hot.
      - major
      - clk_buf gains pd.
-     - Not built yet: pending key ``power-down``.
+     - Done: clk_buf's on = en and not pd drives both channels' footers
+       and pull-ups; bench idd measures power-down with en high as well
+       as low and prints the larger.
    * - J4
      - Appending pd breaks every instance in one step: ngspice rejects
        the calls, the model bench's ``.*`` connection fails in Icarus
@@ -528,7 +558,9 @@ it, or "not built yet" with the signoff/pending key that lists it.
      - blocking
      - pd is the last port of every subcircuit that takes it, and one
        landing updates every deck and both SystemVerilog benches.
-     - Not built yet: pending key ``power-down``.
+     - Done: one landing adds pd to every deck (each drives it from a
+       kit inverter), the model, model_points.sv and the controller's
+       bench.
    * - J5
      - The model would give unknown clocks through a whole sleep, where
        the circuit holds them low.
@@ -536,4 +568,4 @@ it, or "not built yet" with the signoff/pending key that lists it.
      - pd = 1 gives clocks at 0 whatever en, iref, b1 and b0 are;
        unknown clocks only when pd is unknown, or when pd = 0 and
        another input is.
-     - Not built yet: pending key ``power-down``.
+     - Done as the fix says; model cases for each.

@@ -9,13 +9,21 @@ no trim: every figure is untrimmed.
 Status: vco_core and var_net are drawn in Magic and every figure below was
 simulated with them extracted (capacitance only); tail_mirror, band_bank
 and clk_buf are schematic, and the inductor is a lumped 2 nH with Q 12.
-Unless a figure names another run, it comes from the clean-clone CI run
-of commit 4e60b6a (`.ci/run`, 2026-12-25; verdict SIGNOFF PASS, 28.5
-minutes and 200.2 CPU-minutes on 8 cores), on the circuit with the
-varactor gate resistors halved (commit bd991f1). The README's results
-come from the run of commit 0a6a90c, whose transistor figures are the
-same to the last digit. Figures that name commit 3c6277e are from the
-circuit before the change; the same rows on the all-schematic netlist
+The tables Figures per corner and Modes, the start-up and pushing per run
+and the controller's figures come from the clean-clone CI run of commit
+c9efe32 (`.ci/run`, 2026-12-25; verdict SIGNOFF PASS for vco_core,
+var_net and the whole oscillator, 30.3 minutes and 211.6 CPU-minutes on
+8 cores), the circuit with power-down. Unless a figure names another
+run, the other sections (the vctrl pin's table, tuning per band, the PLL
+page's Kvco and lock window, phase noise, settling, the model's
+parameters, the plots) come from the clean-clone CI run of commit
+4e60b6a, before power-down: the rows both runs hold moved by at most
+0.1% (f_low 2.1678 to 2.1679 GHz, f_high 2.6711 to 2.6712 GHz, overlap
+12.33 to 12.40 MHz, Kvco ratio 1.8564 to 1.8579, vctrl pin 26.81 pF both,
+phase noise -109.85 and -109.86 dBc/Hz), except start-up (3 to 4%
+shorter, Figures per corner) and the duty mismatch samples, which drew
+anew. Figures that name commit 3c6277e are from the circuit before the
+gate resistors were halved; the same rows on the all-schematic netlist
 are in the README of commit dc05785.
 Targets not met stand in signoff/pending.
 
@@ -37,7 +45,7 @@ Frequency falls as Vctrl rises.
 ```
               vdd
                |
-   iref --> [tail_mirror] --en      (50 uA sink in; I_tail 4.5 mA, I_lad 1.0 mA out)
+   iref --> [tail_mirror] <-- en, pd  (50 uA sink in; I_tail 4.5 mA, I_lad 1.0 mA out)
               |tail    |ltop
               v        v
          [vco_core]  [var_net] <-- vctrl (gates via res_high_po, no DC current)
@@ -45,29 +53,30 @@ Frequency falls as Vctrl rises.
               |                 |
            L 2 nH, Q 12 (lumped, between outp and outn)
               |                 |
-          [clk_buf] --en--> clk_p, clk_n  (each into 2 x sky130_fd_sc_hd__clkinv_4)
+          [clk_buf] <-- en, pd --> clk_p, clk_n  (each into 2 x sky130_fd_sc_hd__clkinv_4)
 ```
 
-Top cell `alyon_vco`, ports `vdd vss vctrl iref en b0 b1 clk_p clk_n`.
+Top cell `alyon_vco`, ports `vdd vss vctrl iref en b0 b1 clk_p clk_n pd`.
 
 | block | function | drawn |
 |---|---|---|
 | vco_core | nfet_01v8_lvt and pfet_01v8 cross-coupled pairs; PMOS gates AC-coupled, biased at 0.4 of the tank common mode | yes |
 | var_net | four varactor segments, each pair in its own isolated p-well over deep n-well; res_high_po ladder with bypassed taps | yes |
-| tail_mirror | PMOS mirror from iref: tail leg (switched by en), ladder leg (always on, gate filtered) | no |
+| tail_mirror | PMOS mirror from iref: tail leg (switched by en), ladder leg (on in standby, gate filtered, bypassed while waking); pd turns the reference and both legs off | no |
 | band_bank | 2-bit binary cap_mim_m3_1 bank switched by nfet_01v8 | no |
-| clk_buf | two channels: MIM coupling, self-biased inverter, three tapered inverters | no |
+| clk_buf | two channels: MIM coupling, self-biased inverter, three tapered inverters; on while en is high and pd low | no |
 
 ## Pins
 
-| pin | function |
-|---|---|
-| vdd, vss | supply 1.71-1.89 V |
-| vctrl | control, 0.2-1.5 V; frequency specified over 0.3-1.4 V, Kvco over 0.5-1.2 V; reaches only MOS gates, through res_high_po (below) |
-| iref | reference input: a 50 uA sink to vss, the same at every corner (an input requirement); the pin sits a pfet Vsg below vdd, 0.611 V at tt (bench idd, iref_pin_v, in the run above) and 0.443 V at ss_cold (`signoff sim signoff/alyon.toml idd --corner ss_cold` on commit b79ab7e, scratch run of 2026-12-25), so the sink must comply down to 0.4 V |
-| en | CMOS level; 0 stops the tail and the buffers and holds clk_p and clk_n low; the reference and the ladder leg stay on |
-| b1, b0 | band code, CMOS levels; 00 the highest band, 11 the lowest |
-| clk_p, clk_n | clock outputs, each into 2 x sky130_fd_sc_hd__clkinv_4 and 20 fF |
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | supply 1.71-1.89 V |
+| vctrl | analog in | control, 0.2-1.5 V; frequency specified over 0.3-1.4 V, Kvco over 0.5-1.2 V; reaches only MOS gates, through res_high_po (below) |
+| iref | analog in | reference input: a 50 uA sink to vss, the same at every corner (an input requirement); the pin sits a pfet Vsg and the input switch's drop below vdd (bench idd, iref_pin_v, CI run of commit c9efe32): 0.600 V at tt, 0.431 at ss_cold, 0.592 at ss_hot, 0.644 at ff_cold, 0.807 at ff_hot, so the sink must comply down to 0.4 V; released in power-down (Modes) |
+| en | in | CMOS level; 0 stops the tail and the buffers and holds clk_p and clk_n low; the reference and the ladder leg stay on (standby) |
+| b1, b0 | in | band code, CMOS levels; 00 the highest band, 11 the lowest |
+| pd | in | CMOS level; 1 powers down whatever en is: reference, tail, ladder leg and buffers off, clocks low, leakage only (Modes) |
+| clk_p, clk_n | out | clock outputs, each into 2 x sky130_fd_sc_hd__clkinv_4 and 20 fF |
 
 **vctrl.** No DC path: the pin reaches the eight varactor gates only,
 each through a res_high_po gate resistor; no bench prints its DC current.
@@ -114,14 +123,79 @@ steps:
 
 ![vctrl pin admittance at 1 MHz, CI run of commit 4e60b6a](vctrl_pin.png)
 
-**Supply current.** Enabled: 7.19 mA at 1.8 V, 27 C, tt, band 00 (7.11,
+**Supply current.** Enabled: 7.18 mA at 1.8 V, 27 C, tt, band 00 (7.11,
 7.05 and 7.00 mA in bands 01, 10 and 11; bench idd): about 4.5 mA of
 tail current, 1.0 mA in the ladder, 0.45 mA in the reference and its
 copies, and the rest in the clock buffers and the enable and band
-drivers (no bench splits it). With en = 0 the tail and buffers stop; the
-reference (50 uA in, two 0.2 mA copies) and the ladder leg (1.0 mA) stay
-on, so the taps need no precharge: 1.45 mA (bench idd, idd_off_ma, tt).
-No row bounds the standby current.
+drivers (no bench splits it). Standby and power-down: Modes.
+
+## Modes
+
+| mode | pd | en | on | clk_p, clk_n | iref pin |
+|---|---|---|---|---|---|
+| active | 0 | 1 | everything | running | a pfet Vsg below vdd (Pins) |
+| standby | 0 | 0 | reference and ladder leg; tail and buffers off | low | as active |
+| power-down | 1 | any | nothing: leakage | low | released |
+
+Supply current from vdd in each mode (bench idd, from transients; active
+is the worst band, band 00, at Vctrl 0.8 V; power-down the larger of en
+low and en high, with the 50 uA sink left on):
+
+| mode | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| active, mA | 7.185 | 6.715 | 7.102 | 7.327 | 7.723 |
+| standby, mA | 1.446 | 1.389 | 1.445 | 1.458 | 1.523 |
+| power-down, uA | 0.018 | 0.0002 | 0.112 | 0.016 | 6.71 |
+
+Power-down is held to 1 uA at tt (row pd_current_tt) and to 20 uA at
+every corner (row pd_current, the architecture's leakage budget). At
+ff_hot most of it is the off logic's leakage: the enable buffer and the
+clock buffers' last stages; en high draws 6.04 uA there, en low 6.71.
+The supply current of the active row above is the specification's only at
+tt; the other corners are for the PLL's power budget.
+
+**In power-down** pd pulls the mirror gate pb to vdd (tail, ladder leg,
+reference and its dummy off), cuts the input mirror's sources and holds
+its nfet mirror's gate at vss; clk_buf's self-biased stages are off and
+both clocks low, whatever en is. The taps fall to vss through the ladder
+(at most 0.0005 mV, bench wake), the tank and tail sit at vss, the bank's
+switch gates follow b1 b0 as in any mode. The iref pin is released: with
+the PLL's sink still on it falls to vss (0.35 mV at ff_hot, bench idd);
+with the sink off it floats, fed by no more than the off input switch's
+leakage. With vctrl held at 1.89 V and pd high at ff_hot (operating point,
+en low and high, scratch run of 2026-12-25 on the idd deck), all 490 nodes
+of the netlist lie between 0 and 1.89 V, so no device sees more than
+1.89 V, under the kit's 1.95 V.
+
+**Transitions** (figures from the CI run named under Status unless
+marked):
+
+| transition | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| en rising in standby to 90% amplitude, ns | 6.70 | 8.27 | 8.39 | 5.59 | 6.10 | startup |
+| pd falling, en low, to every ladder tap within 5 mV (0.1% of frequency), us | 0.301 | 0.321 | 0.392 | 0.246 | 0.307 | wake |
+| pd falling to the wake bypass let go (its gate under 1.0 V), us | 2.14 | 2.37 | 2.53 | 1.78 | 1.89 | wake |
+| pd and en together to the frequency within 0.1% of a start from standby, us | 0.246 | 0.236 | 0.313 | 0.199 | 0.270 | make wake-osc |
+| en 300 ns after pd to the frequency within 0.1%, ns after en | 19.2 | 23.3 | 31.6 | 14.0 | 16.9 | make wake-osc |
+
+The make wake-osc figures are scratch `signoff sim` runs of 2026-12-25
+with the deck of commit aed4e71 on the circuit of commit 4fde102
+(unchanged since; band 00, Vctrl 0.8 V, the 50 uA sink compliant to
+0.1 V); they are not in CI. The controller waits 1.5 us after pd falls
+before it raises en (Controller and flow). Entering power-down was not timed: the controller
+lowers en a reference cycle before it raises pd.
+
+**The wake.** With pd high the ladder leg's gate filter node (200 kohm,
+11 pF, a 2.2 us pole) sits at vdd; a switch across the 200 kohm holds
+lg on r while its gate wk decays through 1 Mohm into pd (about 3.6 us),
+and lets go once pb has settled. Without it the wake took 17.0 us at
+ss_cold and 17.6 us at ss_hot (scratch wake bench with the resistor
+shorted);
+the bypass's resistor against the wake is swept in the failure notes
+("Wake: the bypass must hold until pb has settled"): 1 Mohm is twice the
+least that works at ff_hot, the corner that needs the longest hold. A
+planted slip with that resistor a tenth of its size wakes in 11.0 to
+17.2 us and fails the wake_time row (fault wake_bypass_short).
 
 ## Operating conditions
 
@@ -134,7 +208,7 @@ No row bounds the standby current.
 | inductor | 2 nH differential, series R 2.51 ohm (Q 12 at 2.4 GHz), between outp and outn |
 | clock load | per output 2 x sky130_fd_sc_hd__clkinv_4 and 20 fF of wire |
 | undrawn joins | 30 fF on each tank node, 20 fF on tail (estimates in the top cell) |
-| logic inputs | en, b0, b1 from kit cells (sky130_fd_sc_hd__inv_1 in every bench) |
+| logic inputs | en, b0, b1, pd from kit cells (sky130_fd_sc_hd__inv_1 in every bench) |
 
 Corners of every row unless a row names fewer:
 
@@ -165,43 +239,52 @@ bands and points its bench runs at that corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
-| coverage, low edge: f_low GHz, Vctrl 0.3-1.4 V | at most 2.20 | 2.0869 | 2.0267 | 2.0268 | 2.1554 | 2.1678 | extracted | met |
-| coverage, high edge: f_high GHz | at least 2.60 | 2.7384 | 2.6992 | 2.6711 | 2.8024 | 2.8053 | extracted | met |
-| least overlap of adjacent bands, MHz | at least 0 | 47.2 | 39.2 | 12.3 | 72.1 | 45.6 | extracted | met |
-| Kvco max/min over 0.5-1.2 V, worst band | at most 2.2 | 1.277 | 1.317 | 1.255 | 1.856 | 1.754 | extracted | met |
-| start-up, enable to 90% amplitude, ns (bands 00, 11 at 0.3, 1.4 V) | at most 100 | 6.78 | 8.56 | 8.65 | 5.75 | 6.24 | extracted | met |
-| buffer duty cycle at 2.4 GHz, % | 45 to 55 | 49.68 | 49.83 | 49.08 | 50.23 | 49.81 | extracted | met |
-| duty cycle, 10 fixed-seed mismatch samples, % | 45 to 55 | 48.87 to 50.63 | | | | | extracted | met |
-| pushing \|df/dVDD\| at Vctrl 0.8 V, worst band, MHz/V | at most 60 | 15.6 | 39.2 | 15.8 | 17.5 | 0.7 | extracted | met |
-| supply current, mA | at most 9 | 7.19 |  |  |  |  | extracted | met |
-| model frequency against the transistors, %, fitted in the run | at most 1.0 | 0.0022 | 0.0020 | 0.0008 | 0.0031 | 0.0006 | model against extracted | met |
-| the same, committed parameter file, % | at most 1.0 | 0.2717 | 0.3050 | 0.1699 | 0.3653 | 0.1919 | model against extracted | met |
-| model's Kvco max/min, 5 mV grid, worst band | at most 2.2 | 1.312 |  |  |  |  | model | met |
+| coverage, low edge: f_low GHz, Vctrl 0.3-1.4 V | at most 2.20 | 2.0869 | 2.0267 | 2.0268 | 2.1554 | 2.1679 | extracted | met |
+| coverage, high edge: f_high GHz | at least 2.60 | 2.7385 | 2.6994 | 2.6712 | 2.8025 | 2.8054 | extracted | met |
+| least overlap of adjacent bands, MHz | at least 0 | 47.3 | 39.3 | 12.4 | 72.1 | 45.6 | extracted | met |
+| Kvco max/min over 0.5-1.2 V, worst band | at most 2.2 | 1.278 | 1.317 | 1.254 | 1.858 | 1.754 | extracted | met |
+| start-up, enable to 90% amplitude, ns (bands 00, 11 at 0.3, 1.4 V) | at most 100 | 6.70 | 8.27 | 8.39 | 5.59 | 6.10 | extracted | met |
+| buffer duty cycle at 2.4 GHz, % | 45 to 55 | 49.63 | 49.78 | 49.06 | 50.15 | 49.76 | extracted | met |
+| duty cycle, 10 fixed-seed mismatch samples, % | 45 to 55 | 49.02 to 51.22 | | | | | extracted | met |
+| pushing \|df/dVDD\| at Vctrl 0.8 V, worst band, MHz/V | at most 60 | 15.6 | 39.2 | 15.7 | 17.5 | 0.7 | extracted | met |
+| supply current, mA | at most 9 | 7.18 |  |  |  |  | extracted | met |
+| supply current in power-down, uA (project rows) | at most 1 at tt, 20 at every corner | 0.018 | 0.0002 | 0.112 | 0.016 | 6.71 | extracted | met |
+| wake: pd falling to every tap within 5 mV, en low, us (project row) | at most 1.0 | 0.301 | 0.321 | 0.392 | 0.246 | 0.307 | extracted | met |
+| highest ladder tap in power-down, mV (project row) | at most 10 | 0.00004 | 0.00002 | 0.0005 | 0.00006 | 0.0004 | extracted | met |
+| model frequency against the transistors, %, fitted in the run | at most 1.0 | 0.0022 | 0.0020 | 0.0008 | 0.0030 | 0.0006 | model against extracted | met |
+| the same, committed parameter file, % | at most 1.0 | 0.0032 | 0.0062 | 0.0036 | 0.0030 | 0.0016 | model against extracted | met |
+| model's Kvco max/min, 5 mV grid, worst band | at most 2.2 | 1.313 |  |  |  |  | model | met |
+| model cases with their answers, failed (project row) | 0 | 0 (every corner's parameters) | | | | | model | met |
+| model lint, verilator -Wall, warnings (project row) | 0 | 0 | | | | | model | met |
 | controller bench around the model, failed checks | 0 | 0 (every corner's parameters) | | | | | model and RTL | met |
 | controller reset test, unknown outputs | 0 | 0 | | | | | RTL | met |
 | controller flow: routing violations | 0 | 0 | | | | | OpenROAD | met |
-| controller worst slack, slow and fast Liberty, 5% derate, ns | at least 0 | 0.632 slow, 0.159 fast | | | | | OpenROAD | met |
-| Kvco max/min, typical (stretch) | at most 1.6 | 1.277 |  |  |  |  | extracted | met |
+| controller flow: slew, capacitance, fanout violations, each corner (project rows) | 0 | 0, 0, 0 slow; 0, 0, 0 fast | | | | | OpenROAD | met |
+| controller worst slack, slow and fast Liberty, 5% derate, ns | at least 0 | 0.627 slow, 0.157 fast | | | | | OpenROAD | met |
+| Kvco max/min, typical (stretch) | at most 1.6 | 1.278 |  |  |  |  | extracted | met |
 | phase noise at 1 MHz from 2.4 GHz, dBc/Hz, estimate (stretch) | at most -115 | -111.9 | -113.6 | -113.2 | -110.6 | -109.9 | extracted, estimate | missed |
 | least dC/dVctrl over 0.2-1.5 V, fF/V (review R1) | above 0 | 239.2 | 15.2 | 342.4 | 112.8 | 140.4 | var_net extracted | met |
 | tail Vsd while oscillating, V (review R3) | at least 0.2 |  | 0.357 |  |  |  | extracted | met |
 | least tank amplitude per side, V (review R5) | at least 0.3 | 0.595 | 0.598 | 0.552 | 0.615 | 0.535 | extracted | met |
-| core net negative conductance, mS (review R6) | at least 13.5 |  |  | 15.23 |  | 14.93 | extracted | met |
+| core net negative conductance, mS (review R6) | at least 13.5 |  |  | 15.22 |  | 14.93 | extracted | met |
 | highest band-switch node voltage, V (second review, case 1) | at most 1.95 | 1.819 | 1.732 | 1.734 | 1.904 | 1.904 | extracted | met |
 | band bank: step of bit 1 over that of bit 0 at 2.4 GHz | 1.94 to 2.06 | 2.000 | 1.994 | 1.994 | 2.007 | 2.007 | band_bank schematic | met |
 | vctrl pin capacitance at 1 MHz, greatest, pF (stretch) | at most 15 | 25.6 | 26.8 | 26.5 | 24.6 | 24.4 | extracted | missed |
 
-The controller's rows have no corner of their own (the bench runs every
-corner's parameter file, the flow its slow and fast Liberty) and are
-listed under tt. The committed parameter files' error is that of the
-files this run read, fitted before the gate resistors were halved; the
-files have been refitted to this run since (Model).
+The controller's and the model's rows have no corner of their own (the
+bench runs every corner's parameter file, the flow its slow and fast
+Liberty) and are listed under tt. The mismatch samples drew anew when
+power-down added instances (each instance draws in turn), so their spread
+moved from 48.87-50.63 % (CI run of commit 4e60b6a) to 49.02-51.22 %.
 
 Start-up per run (t90 ns; band 00 at 0.3 and 1.4 V, band 11 at 0.3 and
-1.4 V): tt 3.93, 4.52, 6.01, 6.78; ss_cold 5.26, 5.99, 7.75, 8.56; ss_hot 4.77, 5.52, 7.80, 8.65; ff_cold 3.28, 3.89, 5.05, 5.75; ff_hot 3.30, 3.91, 5.47, 6.24. vctrl comes through the loop filter's last section
-(500 ohm, 20 pF), and en from a kit inverter.
+1.4 V): tt 3.68, 4.40, 5.93, 6.70; ss_cold 5.13, 5.72, 7.38, 8.27; ss_hot 4.59, 5.27, 7.47, 8.39; ff_cold 3.20, 3.83, 4.94, 5.59; ff_hot 3.20, 3.86, 5.36, 6.10. vctrl comes through the loop filter's last section
+(500 ohm, 20 pF), and en from a kit inverter; 10 ps steps (failure notes,
+"Benches at 10 ps steps"). The run of commit 4e60b6a, before power-down,
+gave 3 to 4% longer figures (8.65 ns at ss_hot), of which 0.15% is the
+step; the rest was not traced.
 
-Pushing per band (MHz/V, bands 00, 01, 10, 11): tt 15.6, 12.7, 10.2, 8.0; ss_cold 39.2, 28.2, 21.5, 16.2; ss_hot 15.8, 12.3, 10.0, 7.9; ff_cold 17.5, 13.0, 10.0, 7.5; ff_hot 0.6, 0.4, 0.5, 0.7.
+Pushing per band (MHz/V, bands 00, 01, 10, 11): tt 15.6, 12.6, 10.2, 8.0; ss_cold 39.2, 28.2, 21.5, 16.2; ss_hot 15.7, 12.3, 10.0, 7.9; ff_cold 17.5, 13.0, 10.0, 7.5; ff_hot 0.6, 0.5, 0.5, 0.7.
 
 ## Tuning per band
 
@@ -240,6 +323,14 @@ ff_hot, 1.3-1.4 V, a 100 mV step); the 50 mV grid of `make tune` gave
 The IP is meant to sit behind a charge pump and a lag-lead-lag filter
 whose last section is R3 into C3 at vctrl. What the loop must take, from
 the run above:
+
+- **Sign of Kvco, and the pump's polarity.** Frequency falls as Vctrl
+  rises in every band and at every corner (the tune bench fails a band
+  that does not fall strictly over 0.3-1.4 V): Kvco is negative. When
+  the divided clock lags the reference the loop must lower vctrl, so the
+  phase detector's UP (reference early) drives the pump's sink and DN its
+  source, the opposite of a positive-Kvco oscillator; or swap the
+  detector's inputs.
 
 - **Kvco range.** Over 0.5-1.2 V, |Kvco| spans 102.3 MHz/V (band 11,
   ff_hot) to 355.6 MHz/V (band 00, ff_cold), a factor of 3.5 over bands
@@ -467,9 +558,16 @@ core_mim_via_missing failed LVS as it should.
 
 model/alyon_vco.sv is a real-number SystemVerilog model with the top
 cell's ports: `vdd`, `vss`, `vctrl` and `iref` as real inputs (volts, and
-amperes for the iref sink), `en`, `b1`, `b0` as logic inputs, `clk_p` and
-`clk_n` as outputs. It synthesises nothing; Icarus (`iverilog -g2012`) and
-Verilator (`--binary --timing`) both run it, at `timescale 1fs/1fs`.
+amperes for the iref sink), `en`, `b1`, `b0` and `pd` as logic inputs,
+`clk_p` and `clk_n` as outputs (the model's port order is vdd vss vctrl
+iref en b1 b0 clk_p clk_n pd: connect by name). It synthesises nothing,
+at `timescale 1fs/1fs`. Icarus 13 (`iverilog -g2012`) runs it in CI (the
+tune bench's model check, the ctrl bench and its model cases); Verilator
+lints it clean with `--lint-only -Wall --timing` in CI (ctrl bench, 5.046
+here; 5.032 also lints it clean), with one waiver in the source (ZERODLY
+around the clock's waits, each at least 1 fs). CI does not run it in
+Verilator; Verilator is two-valued, so the unknown clocks below show only
+in a four-valued simulator.
 
     f = 1 / (2 pi sqrt(L C / 2)) + KPUSH_b (vdd - vss - VDD0)
     C(V, b) = C0_b + sum_k DC_bk / (1 + exp(-(V - VON_k) / W_k)),  k = 1..4
@@ -485,7 +583,24 @@ at Vctrl 0.8 V, applied at every vctrl. With en = 1 and iref at least
 IREF_MIN_A (25 uA, half the 50 uA requirement: a model choice, not a
 simulated threshold), the envelope 1 - exp(-ln 10 t / T_START_NS) reaches
 90% at T_START_NS, the startup bench's t90 at the corner, and the clocks
-start there; en = 0 holds both clocks low at once. C_IN_PF states the
+start there; en = 0 holds both clocks low at once.
+
+The modes, as the model gives them:
+
+| pd | en, b1, b0 | vdd - vss, iref | clk_p, clk_n |
+|---|---|---|---|
+| 1 | any | any | 0 (power-down; the PLL may remove its sink) |
+| x or z | any | any | x |
+| 0 | en = 0, all known | in range | 0 (standby) |
+| 0 | en = 1, all known | in range | running, from max(en rising, pd falling + T_WAKE_NS) + T_START_NS; x before the wake time is over |
+| 0 | any of them x or z | any | x |
+| 0 | any | vdd - vss under VDD_MIN_V (1.6 V) or iref under IREF_MIN_A | x |
+
+T_WAKE_NS (1000 ns) is the wake_time row's limit, so a controller that
+raises en sooner sees unknown clocks; VDD_MIN_V is a model choice under
+the 1.71 V corners. Neither is in the corner files. benches/model_cases.sv
+holds a case for each line, and one that no clock edge at enable is
+shorter than a quarter period (row model_cases, every corner's file). C_IN_PF states the
 vctrl pin's greatest capacitance at 1 MHz (bench cin); the model does not
 load its input with it. `freq_hz(vctrl, band, supply)` gives the
 frequency as a function, for a bench.
@@ -497,7 +612,7 @@ list for the instance:
     alyon_vco #(
     `include "alyon_vco_tt.svh"
     ) vco (.vdd(vdd), .vss(vss), .vctrl(vctrl), .iref(iref),
-           .en(en), .b1(b1), .b0(b0), .clk_p(clk_p), .clk_n(clk_n));
+           .en(en), .b1(b1), .b0(b0), .clk_p(clk_p), .clk_n(clk_n), .pd(pd));
 
 compiled with `-I model`. The files of this release were fitted to the
 tune, startup, pushing and cin benches of the CI run of commit 4e60b6a
@@ -571,8 +686,9 @@ asynchronous reset rst_n.
 | clk_ref | in | PLL reference, 100 MHz |
 | rst_n | in | asynchronous reset, active low |
 | en_req | in | enable request, any clock domain |
+| sleep_req | in | power-down request, any clock domain |
 | band_req[1:0] | in | band request, any clock domain |
-| en, b1, b0 | out | to the VCO's en, b1, b0 |
+| pd, en, b1, b0 | out | to the VCO's pd, en, b1, b0 |
 | ready | out | the clock is running and settled in the selected band |
 
 en_req and band_req pass two-flop synchronisers; a band request is taken
@@ -590,11 +706,27 @@ keeps 75 ns after start-up as its least. Reset
 release moves only the synchronisers' first stages, so rst_n needs no
 synchroniser of its own.
 
+sleep_req passes its own two-flop synchroniser. Entering sleep, en and
+ready fall first and pd rises on a later edge; leaving it, pd falls, the
+controller counts WAKE_CYCLES = 150 reference cycles (1.5 us: the
+wake_time row's 1.0 us and half again; the slowest corner wakes in
+0.40 us), then raises en if en_req asks, then ready after READY_CYCLES.
+pd and en never change on the same edge, and each comes from a flop. A
+band request during sleep or the wake count reaches b1 b0 as usual, so
+the new band is set before en rises. Reset gives standby (pd low, en low)
+and is followed by the wake count, since the bias may have been off: a
+PLL sleeps only when sleep_req asks.
+
 **Its bench** (bench ctrl, rtl/tb_alyon_ctrl.sv, Icarus) runs the
 controller around the model once with each corner's committed parameter
 file: enable, band changes in both directions and between neighbours, a
 request that changes within the synchroniser's window (at ten phases), and
-reset in the middle of a sequence. It checks that ready comes no earlier
+reset in the middle of a sequence; and the sleep sequences in both
+orders: sleep during a band change, a band change during the wake count,
+sleep_req dropped during the wake count or shorter than a cycle, reset in
+each state (active, standby, asleep, waking). It checks that en is never
+high while pd is or during the wake count, that the clocks are at 0
+through sleep, the frequency after each wake, and that ready comes no earlier
 than the corner's start-up plus 75 ns after the event, and, once ready,
 the clock's frequency from clk_p edges against the selected band's at
 Vctrl 0.85 V (within 0.1%, and away from every other band). The reset test
@@ -609,15 +741,24 @@ times the routed block with its SPEF, one corner loaded at a time, with a
 requests and reset are asynchronous (5 ns max delay, no hold check) and
 the outputs have 2 ns of output delay.
 
-In the CI run of commit 93368ab (bench flow; the run of 4e60b6a printed
-the same violations, slacks and core area): no routing violations;
-worst slack 0.632 ns at the slow corner (hold; setup 4.388 ns) and
-0.159 ns at the fast corner (hold, a synchroniser's flop-to-flop path;
-setup 4.733 ns); 813 um2 of cells at 47% utilisation in a core of
-1745 um2; the flow's make took 116 s. Bench ctrl: no failed check and no
-unknown output after reset at any corner's parameter set; the planted
-slip ctrl_ready_early (ready not restarted on a band change) gave 90
-failed checks in the same run.
+The flow's STA also reports slew, capacitance and fanout violations at
+each corner from the final design (flow/check_types.py reads the report
+and fails on a missing section or an unread line; the fanout limit of 10
+is set in the SDC, a project choice, since the kit's Liberty sets none).
+Its parasitics: one SPEF from OpenRCX with the platform's one rule set
+serves both corners, as the flow prints.
+
+In the CI run of commit c9efe32 (bench flow): no routing violations;
+worst slack 0.627 ns at the slow corner (hold; setup 4.091 ns) and
+0.157 ns at the fast corner (hold; setup 4.615 ns); no slew, capacitance
+or fanout violation at either corner; 26 flops, 1294 um2 of cells at 46%
+utilisation in a core of 2829 um2; the flow's make took 126 s. Bench
+ctrl: 10124 checks at tt, ss_cold and ss_hot and 10113 at ff_cold and
+ff_hot, none failed, no unknown output after reset; the model's 20 cases
+at every corner's parameters, none failed; the model's lint, 0 warnings.
+The planted slips ctrl_ready_early (ready not restarted on a band change)
+and ctrl_wake_early (the wake count cut to the ready count) gave 90 and
+271 failed checks in the same run.
 
 ## Plots
 Written by doc/plots.py from the CI run of commit 4e60b6a (spec folder of

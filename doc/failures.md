@@ -490,3 +490,84 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   whose off-state time constant is bit 1's own; band 01 then steps as
   far as band 10 and coverage_overlap_tt fails at -110.4 MHz (same
   scratch bench), with every point settled.
+
+## Power-down: a first cut that made every oscillating bench 28% slower
+
+- Seen: the first power-down circuit added 24 transistors (a nand for the
+  tail's enable, a timer of a current source, a MIM and two inverters, a
+  transmission-gate bypass, pull-downs on tail and nx, and clk_buf's
+  gate), 52 to 76 in the blocks; one tune point of the whole oscillator
+  (the reference run's deck on these netlists, scratch, 2026-12-25) took
+  20 to 24 CPU-s against 16 to 17 before, and instruction counts under
+  callgrind over 6 ns of transient rose in proportion to the BSIM4
+  instances: 13 idle dummies alone gave +12.5%.
+- Cause: device loading is most of a time step and every instance is
+  evaluated at every iteration, whatever its bias.
+- Fix: 14 transistors in all. The input mirror's sources switched by one
+  pfet (the pin released, no series drop on it), pb pulled to vdd (tail,
+  ladder, reference and the dummy off at once), nx held at vss, one nfet
+  bypass whose gate wk decays through 1 Mohm into pd itself, clk_buf's
+  on = en and not pd (an inverter and a nor), and the benches' pd driver.
+  The tail's switch stays on with en high in power-down: with pb at vdd
+  the IP drew 7.04 uA with en high against 7.71 with en low at ff_hot
+  (the enable buffer's own leakage differs), so a nand would buy nothing. The first lean cut left nx at 0.2 V at ff_hot, fed by
+  the input switch's 0.9 uA of leakage and mirrored into a further 1 uA
+  through pb's pull-up (7.71 uA in power-down); nx's pull-down gave 6.71
+  uA (bench idd, scratch, ff_hot). Remaining cost: about +20% a simulated
+  ns (callgrind, 6 ns of transient: 3.005e9 to 3.594e9 instructions).
+
+## Power-down: the released iref pin and an ideal sink
+
+- Seen: a bench's ideal 50 uA source on iref, with the pin released in
+  power-down, would drive the pin to any negative voltage, forward-bias
+  the input devices' junctions and measure a current the IP does not
+  draw.
+- Fix: idd, wake and wake_osc sink 50 uA times min(1, v(iref) / 0.1 V),
+  the same 50 uA above 0.1 V (the pin sits at 0.43 V or more), falling
+  to zero at vss as a real sink's output device does. The other benches
+  keep the ideal source, since pd is low there.
+
+## Wake: the bypass must hold until pb has settled
+
+- Seen: with no bypass (r_w shorted, scratch wake bench), pd falling to
+  every tap within 5 mV took 16.97 us at ss_cold and 17.64 at ss_hot: the
+  ladder gate filter's 200 kohm and 11 pF.
+- Cause: the filter node lg follows r only as fast as that pole unless a
+  switch shorts the resistor, and a switch that lets go before pb (the
+  mirror gate, about 18 pF) has settled leaves lg's remaining error to
+  the same pole (review J2).
+- Fix: the bypass's gate wk is pulled to vdd in power-down and decays
+  through r_w into pd once pd falls (r_w c_w about 3.6 us); the switch lets
+  go gradually as wk nears lg plus its threshold. Swept in the bias-only
+  wake bench (scratch, 2026-12-25, r_w's length scaled; time to taps
+  within 5 mV, us):
+
+| r_w kohm | ss_cold | ss_hot | tt | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1 | 16.97 | 17.64 | | | |
+| 60 | 16.84 | 17.56 | | | |
+| 125 | 15.54 | 16.78 | 13.50 | 10.78 | 11.31 |
+| 250 | 1.42 | 13.38 | 10.45 | 8.79 | 10.34 |
+| 375 | 0.37 | 0.63 | 0.40 | 0.34 | 8.38 |
+| 500 | 0.35 | 0.46 | 0.34 | 0.28 | 2.00 |
+| 1000 | 0.33 | 0.40 | 0.30 | 0.25 | 0.31 |
+
+  ff_hot needs the longest hold (lg sits highest, 0.76 V, so the switch
+  lets go at the highest wk); 1 Mohm is twice the edge there. The bypass
+  is fully off (wk under 1.0 V) 1.8 to 2.5 us after pd falls; a planted
+  slip with r_w a tenth of its size (tests/faults/wake_bypass_short.patch)
+  wakes in 13.8 us at tt.
+
+## Benches at 10 ps steps: windows that wander
+
+- Seen: pnoise's tank runs at 10 ps steps failed its settling rule at tt
+  (windows 2.436452, 2.436454, 2.436432 GHz; scratch, 2026-12-25), where
+  5 ps steps agree within a few ppm.
+- Cause: at 10 ps the trapezoidal rule's error is four times larger and
+  varies with the waveform, so 20-cycle windows wander by about 10 ppm,
+  near the 1e-4 rule's noise floor.
+- Fix: only benches whose figure is not a frequency settled to 1e-4 run
+  at 10 ps: idd (current within 0.01% of 5 ps, tt), duty (49.085 to
+  49.061 % at ss_hot) and startup (t90 8.380 to 8.392 ns at ss_hot).
+  pushing at 10 ps read 38.955 MHz/V against 39.239 at ss_cold (0.7% low)
+  and stays at 5 ps with pnoise and tune.
