@@ -449,13 +449,14 @@ reports Kvco from 224 to 341 MHz/V (max/min 1.5) over 5.45-5.95 GHz and
   bottom plate on the gate, so the bottom plate's substrate capacitance
   loads the gate divider instead of the tank (failure notes, "Coverage
   after extraction").
-- **Ladder at 1.0 mA, always on.** 1.0 mA through a fifth of the
+- **Ladder at 1.0 mA, on in standby.** 1.0 mA through a fifth of the
   resistance (five equal units in parallel a step, so the tap ratios
   hold) instead of 0.2 mA, so the taps settle several times faster than
   the 55 ns they took at 0.2 mA (failure notes, "Frequency settling";
   today's figure under Settling). The ladder leg has its own mirror leg,
   its gate filtered, and stays on with en = 0, so the taps need no
-  precharge (review R7).
+  precharge (review R7); pd turns it off, and a bypass across its filter
+  brings it back in 0.25 to 0.39 us (Modes).
 - **Tail mirror.** The 50 uA reference is copied x4 into an 8-unit
   reference, which drives the tail gate with four times the pin's gm
   (its settling under Settling); the tail is 184 units
