@@ -39,7 +39,7 @@ PER_CORNER = [
     ("core_gneg_ss_hot", "core conductance mS", "{:.2f}"),
     ("tail_vsd_ss_cold", "tail Vsd V", "{:.3f}"),
     ("supply_current", "supply current mA", "{:.2f}"),
-    ("pd_current", "power-down current uA", "{:.3f}"),
+    ("pd_current", "power-down current uA", "{:.3g}"),
     ("wake_time", "wake us", "{:.3f}"),
     ("phase_noise", "phase noise est. dBc/Hz", "{:.1f}"),
     ("model_freq", "model error, fitted, %", "{:.4f}"),
@@ -118,11 +118,11 @@ def fault_text(run):
             text += (f" In vco_core's analog configuration {i['name']} was "
                      + (f"caught by {how}." if i["status"] == "pass" else "not caught."))
     return "\n".join(textwrap.wrap(text + (
-        " Before the"
-        " whole oscillator, `make test` runs the analog configurations of vco_core and"
-        " var_net (DRC in the kit's KLayout deck and Magic, LVS in netgen, extraction and"
-        " each block's row) and stops on a failure. The stretch targets missed are printed"
-        " and gate nothing."), 74))
+        " Beside the"
+        " whole oscillator, `make test` runs the unit tests and the analog configurations"
+        " of vco_core and var_net (DRC in the kit's KLayout deck and Magic, LVS in netgen,"
+        " extraction and each block's row), and fails if any of them fails. The stretch"
+        " targets missed are printed and gate nothing."), 74))
 
 
 def section(a):

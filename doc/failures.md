@@ -447,6 +447,21 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   faster ladder (more current or less bypass, paid in power or tap noise,
   the larger phase-noise term already) and fewer runs of the duty search
   for the samples.
+- Attempt 6, with power-down (14 more transistors in every oscillating
+  bench, about +20% a simulated ns; "Power-down: a first cut that made
+  every oscillating bench 28% slower"): idd, duty and startup at 10 ps
+  steps ("Benches at 10 ps steps"), idd and the wake bench at every
+  corner. Clean-clone `.ci/run` of commit c9efe32: SIGNOFF PASS, 30.3
+  minutes and 211.6 CPU-minutes, reference run 14.11 CPU-s: CPU 900,
+  wall 129, the wall budget missed; of the 30.3 minutes, 3.3 passed
+  before the main run started (the reference run 0.9, the unit tests
+  1.3, the layouts 0.2, the block configurations 0.9), mostly on one
+  core. `make test` now runs the unit tests and the block configurations
+  beside the main run: commit 9306344, SIGNOFF PASS, 26.5 minutes and
+  199.2 CPU-minutes, reference run 13.11 CPU-s: CPU 911, wall 121.
+  pushing at 10 ps read 14.24 MHz/V at tt against 15.62 at 5 ps (scratch,
+  2026-12-25), 9% low, and stays at 5 ps. Left open: CPU 900 to 911
+  against the 815 to 850 of the same checks before power-down.
 
 ## Model: an unconstrained fit with cancelling segments
 
