@@ -4,8 +4,10 @@
 # record of its own, then meas.tune over the four bands and meas.model's fit
 set -uo pipefail
 deck=benches/tune.sp
-tau_ns=${1:?usage: benches/tune.sh TAU_NS HOLD_NS}
-hold_ns=${2:?usage: benches/tune.sh TAU_NS HOLD_NS}
+tau_ns=${1:?usage: benches/tune.sh TAU_NS HOLD_NS [HOLD_FF_NS]}
+hold_ns=${2:?usage: benches/tune.sh TAU_NS HOLD_NS [HOLD_FF_NS]}
+# ff, whose passives are low here: the ladder taps restore about a third faster
+if [ -n "${3:-}" ] && [ "${SIGNOFF_PROCESS:-}" = ff ]; then hold_ns=$3; fi
 dir=$SIGNOFF_DIR
 procs=${TUNE_PROCS:-4}
 grid=${TUNE_GRID:-ci}
