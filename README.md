@@ -42,11 +42,11 @@ enable or a band change), taken through OpenROAD by flow/. The datasheet in doc/
 
 ## Results
 
-Written by doc/results.py from the clean-clone `.ci/run` of commit 9306344
-(2026-12-25): verdict SIGNOFF PASS, 26.5 minutes of wall time and 199.2
-CPU-minutes on 8 cores: 911 reference runs of 13.11 CPU-s against CI's
-budget of 600 (not met: signoff/pending, ci-budget), and 121 of wall time
-against 124. Every row ran with vco_core and var_net
+Written by doc/results.py from the clean-clone `.ci/run` of commit 2206f61
+(2026-12-25): verdict SIGNOFF PASS, 30.1 minutes of wall time and 227.9
+CPU-minutes on 8 cores: 943 reference runs of 14.50 CPU-s against CI's
+budget of 600 (not met: signoff/pending, ci-budget), and 125 of wall time
+against 124 (not met). Every row ran with vco_core and var_net
 extracted (Magic, wiring capacitance) and tail_mirror, band_bank and
 clk_buf from their schematics; signoff's status column says "on the
 schematic" for any netlist with a schematic block, which is left out
@@ -56,36 +56,36 @@ here. Rows with one corner name it in their reason.
 |---|---|---|---|---|---|---|---|
 | Coverage, low edge: lowest frequency of the four bands, Vctrl 0.3 to 1.4 V | at most 2.2 | 2.1679 | GHz | ff_hot | 2.0267 | 2.1679 | met |
 | Coverage, high edge: highest frequency of the four bands, Vctrl 0.3 to 1.4 V | at least 2.6 | 2.6712 | GHz | ss_hot | 2.6712 | 2.8054 | met |
-| Coverage is continuous: least overlap of adjacent bands, Vctrl 0.3 to 1.4 V | at least 0 | 12.403 | MHz | ss_hot | 12.403 | 72.081 | met |
-| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band | at most 2.2 | 1.8579 |  | ff_cold | 1.254 | 1.8579 | met |
-| Start-up: enable to 90% of final amplitude | at most 100 | 8.3918 | ns | ss_hot | 5.5938 | 8.3918 | met |
+| Coverage is continuous: least overlap of adjacent bands, Vctrl 0.3 to 1.4 V | at least 0 | 12.404 | MHz | ss_hot | 12.404 | 72.08 | met |
+| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band | at most 2.2 | 1.8572 |  | ff_cold | 1.254 | 1.8572 | met |
+| Start-up: enable to 90% of final amplitude | at most 100 | 8.8135 | ns | ss_hot | 5.7582 | 8.8135 | met |
 | Buffer duty cycle into its load at 2.4 GHz | at least 45, at most 55 | 49.061 | % | ss_hot | 49.061 | 50.152 | met |
-| Frequency pushing \|df/dVDD\| at Vctrl 0.8 V, worst band | at most 60 | 39.239 | MHz/V | ss_cold | 0.72283 | 39.239 | met |
+| Frequency pushing \|df/dVDD\| at Vctrl 0.8 V, worst band | at most 60 | 39.203 | MHz/V | ss_cold | 0.72286 | 39.203 | met |
 | Supply current at 1.8 V, 27 C, typical | at most 9 | 7.1846 | mA | tt | 7.1846 | 7.1846 | met |
-| Model frequency against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0030408 | % | ff_cold | 0.00059014 | 0.0030408 | met |
+| Model frequency against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0030542 | % | ff_cold | 0.00072234 | 0.0030542 | met |
 | Coverage, low edge, typical corner | at most 2.2 | 2.0869 | GHz | tt | 2.0869 | 2.0869 | met |
 | Coverage, high edge, typical corner | at least 2.6 | 2.7384 | GHz | tt | 2.7384 | 2.7384 | met |
 | Coverage continuous, typical corner | at least 0 | 47.253 | MHz | tt | 47.253 | 47.253 | met |
-| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical corner | at most 2.2 | 1.278 |  | tt | 1.278 | 1.278 | met |
-| Buffer duty cycle into its load at 2.4 GHz, 10 fixed-seed mismatch samples | at least 45, at most 55 | 51.221 | % | tt sample 4 | 49.015 | 51.221 | met |
+| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical corner | at most 2.2 | 1.2789 |  | tt | 1.2789 | 1.2789 | met |
+| Buffer duty cycle into its load at 2.4 GHz, 10 fixed-seed mismatch samples | at least 45, at most 55 | 48.693 | % | tt sample 2 | 48.693 | 49.811 | met |
 | Controller bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller reset test in Icarus: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller through the kit's OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller worst slack, setup and hold, slow corner with a 5% derate | at least 0 | 0.6273 | ns | tt | 0.6273 | 0.6273 | met |
 | Controller worst slack, setup and hold, fast corner with a 5% derate | at least 0 | 0.1569 | ns | tt | 0.1569 | 0.1569 | met |
-| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical | at most 1.6 | 1.278 |  | tt | 1.278 | 1.278 | met (stretch) |
+| Kvco max/min over Vctrl 0.5 to 1.2 V, worst band, typical | at most 1.6 | 1.2789 |  | tt | 1.2789 | 1.2789 | met (stretch) |
 | Phase noise at 1 MHz offset from 2.4 GHz, estimated from .noise (Leeson) | at most -115 | -109.86 | dBc/Hz | ff_hot | -113.62 | -109.86 | missed (stretch) |
 | Varactor network: least dC/dVctrl over Vctrl 0.2 to 1.5 V is above zero (design review R1) | at least 0 | 15.2 | fF/V | ss_cold | 15.2 | 342.4 | met |
 | Tail Vsd while oscillating, ss_cold (design review R3) | at least 0.2 | 0.35679 | V | ss_cold | 0.35679 | 0.35679 | met |
-| Least tank amplitude per side over all bands and Vctrl points (design review R5) | at least 0.3 | 0.53483 | V | ff_hot | 0.53483 | 0.61493 | met |
+| Least tank amplitude per side over all bands and Vctrl points (design review R5) | at least 0.3 | 0.53484 | V | ff_hot | 0.53484 | 0.61494 | met |
 | Core negative conductance (gm_n + gm_p)/2 less the pairs' output conductance, ss_hot and ff_hot (design review R6) | at least 13.5 | 14.925 | mS | ff_hot | 14.925 | 15.222 | met |
 | Band bank: capacitance step of bit 1 over that of bit 0 at 2.4 GHz, 2 by units; 3% of bit 1's 1.17 pF moves band 10's edges by about 10 MHz, inside the least overlap of 11.5 MHz | at least 1.94, at most 2.06 | 2.007 |  | ff_hot | 1.9936 | 2.007 | met |
 | Highest voltage on a band-bank switch node while oscillating; the kit rates nfet_01v8 at 1.95 V (second review, case 1) | at most 1.95 | 1.9044 | V | ff_hot | 1.1599 | 1.9044 | met |
-| Shipped model, the corner's committed parameter file, against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0061759 | % | ss_cold | 0.0016071 | 0.0061759 | met |
-| Model's Kvco max/min over Vctrl 0.5 to 1.2 V on a 5 mV grid, worst band, typical | at most 2.2 | 1.313 |  | tt | 1.313 | 1.313 | met |
+| Shipped model, the corner's committed parameter file, against the extracted transistors, every sweep point from Vctrl 0.3 to 1.4 V, all bands | at most 1 | 0.0060621 | % | ss_cold | 0.0017281 | 0.0060621 | met |
+| Model's Kvco max/min over Vctrl 0.5 to 1.2 V on a 5 mV grid, worst band, typical | at most 2.2 | 1.3131 |  | tt | 1.3131 | 1.3131 | met |
 | vctrl pin capacitance at 1 MHz, greatest over Vctrl 0.3 to 1.4 V and bands 00, 11 (the project's own target for the loop filter, stretch, not a gate) | at most 15 | 26.809 | pF | ss_cold | 24.351 | 26.809 | missed (stretch) |
-| Supply current in power-down, the larger of en low and en high, typical | at most 1 | 0.017674 | uA | tt | 0.017674 | 0.017674 | met |
-| Supply current in power-down, the larger of en low and en high; the architecture's leakage budget at ff_hot, held at every corner | at most 20 | 6.7083 | uA | ff_hot | 0.00017228 | 6.7083 | met |
+| Supply current in power-down, the larger of en low and en high, typical | at most 1 | 0.017218 | uA | tt | 0.017218 | 0.017218 | met |
+| Supply current in power-down, the larger of en low and en high; the architecture's leakage budget at ff_hot, held at every corner | at most 20 | 6.4946 | uA | ff_hot | 0.00016998 | 6.4946 | met |
 | Highest ladder tap in power-down: the taps fall to vss through the ladder | at most 10 | 0.00048951 | mV | ss_hot | 2.0145e-05 | 0.00048951 | met |
 | Wake: pd falling to every ladder tap within 5 mV of its settled value (0.1% of frequency), en low; a tenth of the 10 us a 1 MHz loop takes to lock, and under the controller's wake count of 1.5 us | at most 1 | 0.39217 | us | ss_hot | 0.24639 | 0.39217 | met |
 | Model cases with their answers (power-down, unknown and out-of-range inputs, the wake, no zero-width edge at enable): failed cases (design review H3, J5) | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -102,13 +102,13 @@ Per corner, from the same run (extracted core):
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | f_low GHz | 2.0869 | 2.0267 | 2.0267 | 2.1554 | 2.1679 |
-| f_high GHz | 2.7384 | 2.6994 | 2.6712 | 2.8025 | 2.8054 |
+| f_high GHz | 2.7384 | 2.6994 | 2.6712 | 2.8024 | 2.8054 |
 | overlap MHz | 47.3 | 39.3 | 12.4 | 72.1 | 45.6 |
-| Kvco ratio | 1.278 | 1.317 | 1.254 | 1.858 | 1.754 |
+| Kvco ratio | 1.279 | 1.317 | 1.254 | 1.857 | 1.755 |
 | least amplitude V | 0.595 | 0.598 | 0.552 | 0.615 | 0.535 |
 | bank switch max V | 1.819 | 1.732 | 1.734 | 1.904 | 1.904 |
 | bank step ratio, bit 1 over bit 0 | 2.000 | 1.994 | 1.994 | 2.007 | 2.007 |
-| start-up ns | 6.70 | 8.27 | 8.39 | 5.59 | 6.10 |
+| start-up ns | 6.86 | 8.69 | 8.81 | 5.76 | 6.25 |
 | duty % | 49.63 | 49.78 | 49.06 | 50.15 | 49.76 |
 | pushing MHz/V | 15.6 | 39.2 | 15.7 | 17.5 | 0.7 |
 | least dC/dVctrl fF/V | 239.2 | 15.2 | 342.4 | 112.8 | 140.4 |
@@ -116,14 +116,14 @@ Per corner, from the same run (extracted core):
 | core conductance mS |  |  | 15.22 |  | 14.93 |
 | tail Vsd V |  | 0.357 |  |  |  |
 | supply current mA | 7.18 |  |  |  |  |
-| power-down current uA | 0.0177 | 0.000172 | 0.112 | 0.016 | 6.71 |
+| power-down current uA | 0.0172 | 0.00017 | 0.11 | 0.0155 | 6.49 |
 | wake us | 0.301 | 0.321 | 0.392 | 0.246 | 0.307 |
 | phase noise est. dBc/Hz | -111.9 | -113.6 | -113.2 | -110.6 | -109.9 |
-| model error, fitted, % | 0.0022 | 0.0020 | 0.0008 | 0.0030 | 0.0006 |
-| model error, committed file, % | 0.0032 | 0.0062 | 0.0036 | 0.0030 | 0.0016 |
+| model error, fitted, % | 0.0022 | 0.0020 | 0.0008 | 0.0031 | 0.0007 |
+| model error, committed file, % | 0.0030 | 0.0061 | 0.0035 | 0.0030 | 0.0017 |
 | model Kvco ratio, 5 mV grid | 1.313 |  |  |  |  |
 
-Duty over the 10 fixed-seed mismatch samples at tt, extracted core: 49.02 to 51.22 %.
+Duty over the 10 fixed-seed mismatch samples at tt, extracted core: 48.69 to 49.81 %.
 
 Supply current in standby, en = 0 (bench idd): tt 1.446 mA, ss_cold 1.389 mA, ss_hot 1.445 mA, ff_cold 1.458 mA, ff_hot 1.523 mA.
 vctrl pin at 1 MHz, least capacitance over Vctrl 0.3 to 1.4 V (bench cin): tt 19.5 pF, ss_cold 20.6 pF, ss_hot 21.6 pF, ff_cold 17.7 pF, ff_hot 18.7 pF.
@@ -131,8 +131,8 @@ iref pin at the operating point, the sink's compliance (bench idd): tt 0.600 V, 
 Controller through OpenROAD (bench flow): 0 routing violations, worst slack 0.627 ns slow and 0.157 ns fast (setup and hold, 5% derate), slew, capacitance and fanout violations 0 over both corners, core 2829 um2.
 
 Planted faults of the whole oscillator, each caught in this run:
-bank_bit0_size (bank_step_ratio: 0.94426), ctrl_ready_early (ctrl_bench:
-90), ctrl_wake_early (ctrl_bench: 271), tail_switch_polarity
+bank_bit0_size (bank_step_ratio: 0.94426), ctrl_wake_early (ctrl_bench:
+271), ctrl_ready_early (ctrl_bench: 90), tail_switch_polarity
 (core_gneg_ss_hot: -0.08230463 mS), wake_bypass_short (wake_time: 17.1599
 us). In vco_core's analog configuration core_mim_via_missing was caught by
 lvs:vco_core. Beside the whole oscillator, `make test` runs the unit tests

@@ -11,18 +11,17 @@ simulated with them extracted (capacitance only); tail_mirror, band_bank
 and clk_buf are schematic, and the inductor is a lumped 2 nH with Q 12.
 The tables Figures per corner and Modes, the start-up and pushing per run
 and the controller's figures come from the clean-clone CI run of commit
-c9efe32 (`.ci/run`, 2026-12-25; verdict SIGNOFF PASS for vco_core,
-var_net and the whole oscillator, 30.3 minutes and 211.6 CPU-minutes on
+2206f61 (`.ci/run`, 2026-12-25; verdict SIGNOFF PASS for vco_core,
+var_net and the whole oscillator, 30.1 minutes and 227.9 CPU-minutes on
 8 cores), the circuit with power-down. Unless a figure names another
 run, the other sections (the vctrl pin's table, tuning per band, the PLL
 page's Kvco and lock window, phase noise, settling, the model's
 parameters, the plots) come from the clean-clone CI run of commit
 4e60b6a, before power-down: the rows both runs hold moved by at most
 0.1% (f_low 2.1678 to 2.1679 GHz, f_high 2.6711 to 2.6712 GHz, overlap
-12.33 to 12.40 MHz, Kvco ratio 1.8564 to 1.8579, vctrl pin 26.81 pF both,
-phase noise -109.85 and -109.86 dBc/Hz), except start-up (3 to 4%
-shorter, Figures per corner) and the duty mismatch samples, which drew
-anew. Figures that name commit 3c6277e are from the circuit before the
+12.33 to 12.40 MHz, Kvco ratio 1.8564 to 1.8572, vctrl pin 26.81 pF both,
+phase noise -109.85 and -109.86 dBc/Hz), except start-up (Figures per
+corner) and the duty mismatch samples, which drew anew. Figures that name commit 3c6277e are from the circuit before the
 gate resistors were halved; the same rows on the all-schematic netlist
 are in the README of commit dc05785.
 Targets not met stand in signoff/pending.
@@ -72,7 +71,7 @@ Top cell `alyon_vco`, ports `vdd vss vctrl iref en b0 b1 clk_p clk_n pd`.
 |---|---|---|
 | vdd, vss | supply | supply 1.71-1.89 V |
 | vctrl | analog in | control, 0.2-1.5 V; frequency specified over 0.3-1.4 V, Kvco over 0.5-1.2 V; reaches only MOS gates, through res_high_po (below) |
-| iref | analog in | reference input: a 50 uA sink to vss, the same at every corner (an input requirement); the pin sits a pfet Vsg and the input switch's drop below vdd (bench idd, iref_pin_v, CI run of commit c9efe32): 0.600 V at tt, 0.431 at ss_cold, 0.592 at ss_hot, 0.644 at ff_cold, 0.807 at ff_hot, so the sink must comply down to 0.4 V; released in power-down (Modes) |
+| iref | analog in | reference input: a 50 uA sink to vss, the same at every corner (an input requirement); the pin sits a pfet Vsg and the input switch's drop below vdd (bench idd, iref_pin_v, CI run of commit 2206f61): 0.600 V at tt, 0.431 at ss_cold, 0.592 at ss_hot, 0.644 at ff_cold, 0.807 at ff_hot, so the sink must comply down to 0.4 V; released in power-down (Modes) |
 | en | in | CMOS level; 0 stops the tail and the buffers and holds clk_p and clk_n low; the reference and the ladder leg stay on (standby) |
 | b1, b0 | in | band code, CMOS levels; 00 the highest band, 11 the lowest |
 | pd | in | CMOS level; 1 powers down whatever en is: reference, tail, ladder leg and buffers off, clocks low, leakage only (Modes) |
@@ -145,12 +144,12 @@ low and en high, with the 50 uA sink left on):
 |---|---|---|---|---|---|
 | active, mA | 7.185 | 6.715 | 7.102 | 7.327 | 7.723 |
 | standby, mA | 1.446 | 1.389 | 1.445 | 1.458 | 1.523 |
-| power-down, uA | 0.018 | 0.0002 | 0.112 | 0.016 | 6.71 |
+| power-down, uA | 0.017 | 0.0002 | 0.110 | 0.016 | 6.49 |
 
 Power-down is held to 1 uA at tt (row pd_current_tt) and to 20 uA at
 every corner (row pd_current, the architecture's leakage budget). At
 ff_hot most of it is the off logic's leakage: the enable buffer and the
-clock buffers' last stages; en high draws 6.04 uA there, en low 6.71.
+clock buffers' last stages; en high draws 6.04 uA there, en low 6.49.
 The supply current of the active row above is the specification's only at
 tt; the other corners are for the PLL's power budget.
 
@@ -172,7 +171,7 @@ marked):
 
 | transition | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| en rising in standby to 90% amplitude, ns | 6.70 | 8.27 | 8.39 | 5.59 | 6.10 | startup |
+| en rising in standby to 90% amplitude, ns | 6.86 | 8.69 | 8.81 | 5.76 | 6.25 | startup |
 | pd falling, en low, to every ladder tap within 5 mV (0.1% of frequency), us | 0.301 | 0.321 | 0.392 | 0.246 | 0.307 | wake |
 | pd falling to the wake bypass let go (its gate under 1.0 V), us | 2.14 | 2.37 | 2.53 | 1.78 | 1.89 | wake |
 | pd and en together to the frequency within 0.1% of a start from standby, us | 0.246 | 0.236 | 0.313 | 0.199 | 0.270 | make wake-osc |
@@ -180,7 +179,8 @@ marked):
 
 The make wake-osc figures are scratch `signoff sim` runs of 2026-12-25
 with the deck of commit aed4e71 on the circuit of commit 4fde102
-(unchanged since; band 00, Vctrl 0.8 V, the 50 uA sink compliant to
+(before the tail switch's driver change, which delays the start by about
+0.4 ns; band 00, Vctrl 0.8 V, the 50 uA sink compliant to
 0.1 V); they are not in CI. The controller waits 1.5 us after pd falls
 before it raises en (Controller and flow). Entering power-down was not timed: the controller
 lowers en a reference cycle before it raises pd.
@@ -240,19 +240,19 @@ bands and points its bench runs at that corner.
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
 | coverage, low edge: f_low GHz, Vctrl 0.3-1.4 V | at most 2.20 | 2.0869 | 2.0267 | 2.0268 | 2.1554 | 2.1679 | extracted | met |
-| coverage, high edge: f_high GHz | at least 2.60 | 2.7385 | 2.6994 | 2.6712 | 2.8025 | 2.8054 | extracted | met |
+| coverage, high edge: f_high GHz | at least 2.60 | 2.7384 | 2.6994 | 2.6712 | 2.8025 | 2.8054 | extracted | met |
 | least overlap of adjacent bands, MHz | at least 0 | 47.3 | 39.3 | 12.4 | 72.1 | 45.6 | extracted | met |
-| Kvco max/min over 0.5-1.2 V, worst band | at most 2.2 | 1.278 | 1.317 | 1.254 | 1.858 | 1.754 | extracted | met |
-| start-up, enable to 90% amplitude, ns (bands 00, 11 at 0.3, 1.4 V) | at most 100 | 6.70 | 8.27 | 8.39 | 5.59 | 6.10 | extracted | met |
+| Kvco max/min over 0.5-1.2 V, worst band | at most 2.2 | 1.279 | 1.317 | 1.254 | 1.857 | 1.755 | extracted | met |
+| start-up, enable to 90% amplitude, ns (bands 00, 11 at 0.3, 1.4 V) | at most 100 | 6.86 | 8.69 | 8.81 | 5.76 | 6.25 | extracted | met |
 | buffer duty cycle at 2.4 GHz, % | 45 to 55 | 49.63 | 49.78 | 49.06 | 50.15 | 49.76 | extracted | met |
-| duty cycle, 10 fixed-seed mismatch samples, % | 45 to 55 | 49.02 to 51.22 | | | | | extracted | met |
+| duty cycle, 10 fixed-seed mismatch samples, % | 45 to 55 | 48.69 to 49.81 | | | | | extracted | met |
 | pushing \|df/dVDD\| at Vctrl 0.8 V, worst band, MHz/V | at most 60 | 15.6 | 39.2 | 15.7 | 17.5 | 0.7 | extracted | met |
 | supply current, mA | at most 9 | 7.18 |  |  |  |  | extracted | met |
-| supply current in power-down, uA (project rows) | at most 1 at tt, 20 at every corner | 0.018 | 0.0002 | 0.112 | 0.016 | 6.71 | extracted | met |
+| supply current in power-down, uA (project rows) | at most 1 at tt, 20 at every corner | 0.017 | 0.0002 | 0.110 | 0.016 | 6.49 | extracted | met |
 | wake: pd falling to every tap within 5 mV, en low, us (project row) | at most 1.0 | 0.301 | 0.321 | 0.392 | 0.246 | 0.307 | extracted | met |
 | highest ladder tap in power-down, mV (project row) | at most 10 | 0.00004 | 0.00002 | 0.0005 | 0.00006 | 0.0004 | extracted | met |
-| model frequency against the transistors, %, fitted in the run | at most 1.0 | 0.0022 | 0.0020 | 0.0008 | 0.0030 | 0.0006 | model against extracted | met |
-| the same, committed parameter file, % | at most 1.0 | 0.0032 | 0.0062 | 0.0036 | 0.0030 | 0.0016 | model against extracted | met |
+| model frequency against the transistors, %, fitted in the run | at most 1.0 | 0.0022 | 0.0020 | 0.0008 | 0.0031 | 0.0007 | model against extracted | met |
+| the same, committed parameter file, % | at most 1.0 | 0.0030 | 0.0061 | 0.0035 | 0.0030 | 0.0017 | model against extracted | met |
 | model's Kvco max/min, 5 mV grid, worst band | at most 2.2 | 1.313 |  |  |  |  | model | met |
 | model cases with their answers, failed (project row) | 0 | 0 (every corner's parameters) | | | | | model | met |
 | model lint, verilator -Wall, warnings (project row) | 0 | 0 | | | | | model | met |
@@ -261,7 +261,7 @@ bands and points its bench runs at that corner.
 | controller flow: routing violations | 0 | 0 | | | | | OpenROAD | met |
 | controller flow: slew, capacitance, fanout violations, each corner (project rows) | 0 | 0, 0, 0 slow; 0, 0, 0 fast | | | | | OpenROAD | met |
 | controller worst slack, slow and fast Liberty, 5% derate, ns | at least 0 | 0.627 slow, 0.157 fast | | | | | OpenROAD | met |
-| Kvco max/min, typical (stretch) | at most 1.6 | 1.278 |  |  |  |  | extracted | met |
+| Kvco max/min, typical (stretch) | at most 1.6 | 1.279 |  |  |  |  | extracted | met |
 | phase noise at 1 MHz from 2.4 GHz, dBc/Hz, estimate (stretch) | at most -115 | -111.9 | -113.6 | -113.2 | -110.6 | -109.9 | extracted, estimate | missed |
 | least dC/dVctrl over 0.2-1.5 V, fF/V (review R1) | above 0 | 239.2 | 15.2 | 342.4 | 112.8 | 140.4 | var_net extracted | met |
 | tail Vsd while oscillating, V (review R3) | at least 0.2 |  | 0.357 |  |  |  | extracted | met |
@@ -275,14 +275,16 @@ The controller's and the model's rows have no corner of their own (the
 bench runs every corner's parameter file, the flow its slow and fast
 Liberty) and are listed under tt. The mismatch samples drew anew when
 power-down added instances (each instance draws in turn), so their spread
-moved from 48.87-50.63 % (CI run of commit 4e60b6a) to 49.02-51.22 %.
+moved from 48.87-50.63 % (CI run of commit 4e60b6a) to 49.02-51.22 %
+(commit c9efe32) and 48.69-49.81 % (this run).
 
 Start-up per run (t90 ns; band 00 at 0.3 and 1.4 V, band 11 at 0.3 and
-1.4 V): tt 3.68, 4.40, 5.93, 6.70; ss_cold 5.13, 5.72, 7.38, 8.27; ss_hot 4.59, 5.27, 7.47, 8.39; ff_cold 3.20, 3.83, 4.94, 5.59; ff_hot 3.20, 3.86, 5.36, 6.10. vctrl comes through the loop filter's last section
+1.4 V): tt 3.98, 4.61, 6.09, 6.86; ss_cold 5.33, 6.05, 7.79, 8.69; ss_hot 4.84, 5.61, 7.91, 8.81; ff_cold 3.30, 3.88, 5.07, 5.76; ff_hot 3.32, 3.94, 5.49, 6.25. vctrl comes through the loop filter's last section
 (500 ohm, 20 pF), and en from a kit inverter; 10 ps steps (failure notes,
-"Benches at 10 ps steps"). The run of commit 4e60b6a, before power-down,
-gave 3 to 4% longer figures (8.65 ns at ss_hot), of which 0.15% is the
-step; the rest was not traced.
+"Benches at 10 ps steps"). Since the run of commit 4e60b6a (8.65 ns at
+ss_hot) power-down first shortened it (8.39 ns, CI run of commit
+c9efe32; not traced), then the tail switch's inverter was driven from
+the dummy's driver, which switches it about 0.4 ns later (8.81 ns).
 
 Pushing per band (MHz/V, bands 00, 01, 10, 11): tt 15.6, 12.6, 10.2, 8.0; ss_cold 39.2, 28.2, 21.5, 16.2; ss_hot 15.7, 12.3, 10.0, 7.9; ff_cold 17.5, 13.0, 10.0, 7.5; ff_hot 0.6, 0.5, 0.5, 0.7.
 
@@ -749,7 +751,7 @@ is set in the SDC, a project choice, since the kit's Liberty sets none).
 Its parasitics: one SPEF from OpenRCX with the platform's one rule set
 serves both corners, as the flow prints.
 
-In the CI run of commit c9efe32 (bench flow): no routing violations;
+In the CI run of commit 2206f61 (bench flow; that of c9efe32 printed the same): no routing violations;
 worst slack 0.627 ns at the slow corner (hold; setup 4.091 ns) and
 0.157 ns at the fast corner (hold; setup 4.615 ns); no slew, capacitance
 or fanout violation at either corner; 26 flops, 1294 um2 of cells at 46%

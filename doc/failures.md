@@ -447,8 +447,8 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   faster ladder (more current or less bypass, paid in power or tap noise,
   the larger phase-noise term already) and fewer runs of the duty search
   for the samples.
-- Attempt 6, with power-down (14 more transistors in every oscillating
-  bench, about +20% a simulated ns; "Power-down: a first cut that made
+- Attempt 6, with power-down (15 more transistors in every oscillating
+  bench, 13 in the IP and 2 in the pd driver, about +20% a simulated ns; "Power-down: a first cut that made
   every oscillating bench 28% slower"): idd, duty and startup at 10 ps
   steps ("Benches at 10 ps steps"), idd and the wake bench at every
   corner. Clean-clone `.ci/run` of commit c9efe32: SIGNOFF PASS, 30.3
@@ -460,8 +460,17 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   beside the main run: commit 9306344, SIGNOFF PASS, 26.5 minutes and
   199.2 CPU-minutes, reference run 13.11 CPU-s: CPU 911, wall 121.
   pushing at 10 ps read 14.24 MHz/V at tt against 15.62 at 5 ps (scratch,
-  2026-12-25), 9% low, and stays at 5 ps. Left open: CPU 900 to 911
-  against the 815 to 850 of the same checks before power-down.
+  2026-12-25), 9% low, and stays at 5 ps. Then one driver for the tail
+  switch and its dummy (two transistors fewer; failure note on the first
+  power-down cut) and tune holds of 60 ns at ff (every point settled at
+  ff_cold and ff_hot with the same figures to four digits, worst
+  projected drift 7.6 ppm, scratch), about 5% by count: commit 2206f61,
+  SIGNOFF PASS, 30.1 minutes and 227.9 CPU-minutes, reference run 14.50
+  CPU-s: CPU 943, wall 125. That machine ran about 10% slower by the
+  reference run, and each tune band took about 20% longer in wall time
+  than in the run of 9306344, so the saving is inside the spread between
+  runs. Left open: CPU 900 to 943 and wall 121 to 129 against the 815
+  to 850 and 115 to 120 of the same checks before power-down.
 
 ## Model: an unconstrained fit with cancelling segments
 
@@ -518,18 +527,24 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   instances: 13 idle dummies alone gave +12.5%.
 - Cause: device loading is most of a time step and every instance is
   evaluated at every iteration, whatever its bias.
-- Fix: 14 transistors in all. The input mirror's sources switched by one
-  pfet (the pin released, no series drop on it), pb pulled to vdd (tail,
-  ladder, reference and the dummy off at once), nx held at vss, one nfet
-  bypass whose gate wk decays through 1 Mohm into pd itself, clk_buf's
-  on = en and not pd (an inverter and a nor), and the benches' pd driver.
-  The tail's switch stays on with en high in power-down: with pb at vdd
-  the IP drew 7.04 uA with en high against 7.71 with en low at ff_hot
-  (the enable buffer's own leakage differs), so a nand would buy nothing. The first lean cut left nx at 0.2 V at ff_hot, fed by
-  the input switch's 0.9 uA of leakage and mirrored into a further 1 uA
+- Fix: 13 transistors in the IP, and 2 in each bench's pd driver. The
+  input mirror's sources switched by one pfet (the pin released; the
+  switch's drop lowers the pin by 11 mV at tt and 12 at ss_cold, bench
+  idd), pb pulled to vdd (tail, ladder, reference and the dummy off at
+  once), nx held at vss, one nfet bypass whose gate wk decays through
+  1 Mohm into pd itself, clk_buf's on = en and not pd (an inverter and a
+  nor). The tail's switch stays on with en high in power-down: with pb at
+  vdd the IP drew 7.04 uA with en high against 7.71 with en low at
+  ff_hot (the enable buffer's own leakage differs), so a nand would buy
+  nothing. The first lean cut left nx at 0.2 V at ff_hot, fed by the
+  input switch's 0.9 uA of leakage and mirrored into a further 1 uA
   through pb's pull-up (7.71 uA in power-down); nx's pull-down gave 6.71
   uA (bench idd, scratch, ff_hot). Remaining cost: about +20% a simulated
   ns (callgrind, 6 ns of transient: 3.005e9 to 3.594e9 instructions).
+  Later the tail switch's inverter took e3, the dummy's driver, as its
+  input (e2 was the same signal): two transistors fewer in the whole,
+  the switch on about 0.4 ns later (start-up 8.39 to 8.81 ns at ss_hot,
+  scratch), the core's conductance unchanged.
 
 ## Power-down: the released iref pin and an ideal sink
 
