@@ -36,6 +36,29 @@ fi
 grep '^%Warning' lint.log
 echo "ctrl: model lint, $warnings warnings"
 
+# compile and run one bench at corner $c; sets line to its summary line
+# usage: sim TAG WHAT SUMMARY_REGEX SOURCE...
+sim() {
+  local tag=$1 what=$2 pattern=$3 rc
+  shift 3
+  line=
+  if ! iverilog -g2012 -o "${tag}_$c.vvp" -I "$root/model" \
+      -DVCO_PARAMS="\"$svh\"" -DCORNER="\"$c\"" "$@" >"compile_${tag}_$c.log" 2>&1; then
+    echo "ctrl: $what compile failed at $c" >&2
+    cat "compile_${tag}_$c.log" >&2
+    return 1
+  fi
+  vvp -n "${tag}_$c.vvp" >"${tag}_$c.log" 2>&1
+  rc=$?
+  grep '^FAIL' "${tag}_$c.log"
+  line=$(grep -E "$pattern" "${tag}_$c.log")
+  if [ $rc -ne 0 ] || [ -z "$line" ]; then
+    echo "ctrl: $what failed to run at $c (exit $rc, no summary)" >&2
+    tail -n 20 "${tag}_$c.log" >&2
+    return 1
+  fi
+}
+
 failures=0
 unknown=0
 cases_failed=0
@@ -47,25 +70,8 @@ for c in $corners; do
     status=1
     continue
   fi
-  if ! iverilog -g2012 -o "tb_$c.vvp" -I "$root/model" \
-      -DVCO_PARAMS="\"$svh\"" -DCORNER="\"$c\"" \
-      "$root/rtl/tb_alyon_ctrl.sv" "$root/rtl/alyon_ctrl.sv" "$root/model/alyon_vco.sv" \
-      >"compile_$c.log" 2>&1; then
-    echo "ctrl: compile failed at $c" >&2
-    cat "compile_$c.log" >&2
-    status=1
-    continue
-  fi
-  vvp -n "tb_$c.vvp" >"sim_$c.log" 2>&1
-  rc=$?
-  grep '^FAIL' "sim_$c.log"
-  line=$(grep -E "^tb: corner $c, checks [0-9]+, failures [0-9]+, reset_unknown [0-9]+$" "sim_$c.log")
-  if [ $rc -ne 0 ] || [ -z "$line" ]; then
-    echo "ctrl: simulation failed at $c (exit $rc, no summary)" >&2
-    tail -n 20 "sim_$c.log" >&2
-    status=1
-    continue
-  fi
+  sim tb "controller bench" "^tb: corner $c, checks [0-9]+, failures [0-9]+, reset_unknown [0-9]+$" \
+    "$root/rtl/tb_alyon_ctrl.sv" "$root/rtl/alyon_ctrl.sv" "$root/model/alyon_vco.sv" || { status=1; continue; }
   read -r n f u <<<"$(sed -E 's/.*checks ([0-9]+), failures ([0-9]+), reset_unknown ([0-9]+)/\1 \2 \3/' <<<"$line")"
   if [ "$n" -eq 0 ]; then
     echo "ctrl: no check ran at $c" >&2
@@ -76,25 +82,8 @@ for c in $corners; do
   failures=$((failures + f))
   unknown=$((unknown + u))
 
-  if ! iverilog -g2012 -o "cases_$c.vvp" -I "$root/model" \
-      -DVCO_PARAMS="\"$svh\"" -DCORNER="\"$c\"" \
-      "$root/benches/model_cases.sv" "$root/model/alyon_vco.sv" \
-      >"compile_cases_$c.log" 2>&1; then
-    echo "ctrl: model cases compile failed at $c" >&2
-    cat "compile_cases_$c.log" >&2
-    status=1
-    continue
-  fi
-  vvp -n "cases_$c.vvp" >"cases_$c.log" 2>&1
-  rc=$?
-  grep '^FAIL' "cases_$c.log"
-  line=$(grep -E "^model cases: corner $c, run [0-9]+, failed [0-9]+$" "cases_$c.log")
-  if [ $rc -ne 0 ] || [ -z "$line" ]; then
-    echo "ctrl: model cases failed to run at $c (exit $rc, no summary)" >&2
-    tail -n 20 "cases_$c.log" >&2
-    status=1
-    continue
-  fi
+  sim cases "model cases" "^model cases: corner $c, run [0-9]+, failed [0-9]+$" \
+    "$root/benches/model_cases.sv" "$root/model/alyon_vco.sv" || { status=1; continue; }
   read -r n f <<<"$(sed -E 's/.*run ([0-9]+), failed ([0-9]+)/\1 \2/' <<<"$line")"
   if [ "$n" -eq 0 ]; then
     echo "ctrl: no model case ran at $c" >&2

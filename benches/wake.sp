@@ -16,10 +16,12 @@ xdpd pd_n vss vss vdd vdd pd sky130_fd_sc_hd__inv_1
 xdb0 b0_n vss vss vdd vdd b0 sky130_fd_sc_hd__inv_1
 xdb1 b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
 
+* vctrl mid-range, stiff
 vvc vctrl 0 0.8
 
 xdut vdd vss vctrl iref en b0 b1 clk_p clk_n pd alyon_vco
 
+* clock loads: inputs of 2 x clkinv_4 and 20 fF of wire
 cload_p clk_p vss 40f
 cload_n clk_n vss 40f
 
@@ -47,6 +49,7 @@ destroy all
 
 * from a long power-down
 alter @vpd[pwl] = [ 0 $vdd_s 50n $vdd_s 50.1n 0 ]
+* 40 us: an unbypassed wake (17 us) still settles inside the run
 tran 2n 40u 0 20n
 wrdata wake_tran.dat pd xdut.xvar.tap1 xdut.xvar.tap2 xdut.ltop xdut.xmir.pb xdut.xmir.lg xdut.xmir.wk iref
 .endc

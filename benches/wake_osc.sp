@@ -20,6 +20,7 @@ vvc vctrl 0 0.8
 
 xdut vdd vss vctrl iref en b0 b1 clk_p clk_n pd alyon_vco
 
+* clock loads: inputs of 2 x clkinv_4 and 20 fF of wire
 cload_p clk_p vss 40f
 cload_n clk_n vss 40f
 

@@ -4,6 +4,7 @@
 xchp outp on clk_p vdd vss clk_buf_ch
 xchn outn on clk_n vdd vss clk_buf_ch
 * on = en and not pd: pd stops the self-biased stages whatever en
+* small gates: on drives about 15 fF
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xonp on enb p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

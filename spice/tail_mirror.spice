@@ -2,7 +2,7 @@
 * unit: pfet_01v8 24/0.75, 6 fingers of 4 um
 * iref pin a vsg below vdd: the sink complies down to 0.4 V
 
-* input switch, 250 uA: pd releases the pin
+* input switch: pd releases the pin; 12 mV at 250 uA, ss_cold
 xsrc sref pd vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24
 + ad=13.92 as=15.08 pd=102.96 ps=111.54
 * input diode, 1 unit at the pin's 50 uA
@@ -64,15 +64,17 @@ xcf4 lg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf5 lg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * power-down: pb to vdd, so the tail, ladder and reference are off
+* pd inverter, minimum size
 xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xupb pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * nx to vss: the input switch's leakage mirrors no current
 xdnx nx pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wake bypass across r_f while wk decays into pd
+* 2 um: lg follows r within tens of ns
 xbyp r wk lg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xuwk wk pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* r_w c_w about 3.6 us
+* r_w 1 Mohm, c_w 3.6 pF: half of r_w wakes in 2 us at ff_hot
 xrwk wk pd vss sky130_fd_pr__res_high_po_0p35 l=998
 xcw1 wk vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcw2 wk vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -192,8 +192,8 @@ and lets go once pb has settled. Without it the wake took 17.0 us at
 ss_cold and 17.6 us at ss_hot (scratch wake bench with the resistor
 shorted);
 the bypass's resistor against the wake is swept in the failure notes
-("Wake: the bypass must hold until pb has settled"): 1 Mohm is twice the
-least that works at ff_hot, the corner that needs the longest hold. A
+("Wake: the bypass must hold until pb has settled"): at ff_hot, the
+corner that needs the longest hold, half of it already wakes in 2.0 us. A
 planted slip with that resistor a tenth of its size wakes in 11.0 to
 17.2 us and fails the wake_time row (fault wake_bypass_short).
 

@@ -583,7 +583,8 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
 | 1000 | 0.33 | 0.40 | 0.30 | 0.25 | 0.31 |
 
   ff_hot needs the longest hold (lg sits highest, 0.76 V, so the switch
-  lets go at the highest wk); 1 Mohm is twice the edge there. The bypass
+  lets go at the highest wk), where 500 kohm already wakes in 2.0 us
+  and 1 Mohm in 0.31 us. The bypass
   is fully off (wk under 1.0 V) 1.8 to 2.5 us after pd falls; a planted
   slip with r_w a tenth of its size (tests/faults/wake_bypass_short.patch)
   wakes in 13.8 us at tt.
