@@ -414,7 +414,8 @@ it, or "not built yet" with the signoff/pending key that lists it.
        wake_time (1.0 us); bench idd prints active, standby and
        power-down currents from transients, bench wake the bias-only
        wake; make wake-osc the oscillating one (figures: datasheet,
-       Modes).
+       Modes, from the clean-clone CI run of commit 2206f61 and scratch
+       make wake-osc runs).
    * - H8
      - The fault bank_bit0_size reruns the tune sweep at tt, about 25
        CPU-minutes.
@@ -539,8 +540,9 @@ it, or "not built yet" with the signoff/pending key that lists it.
        through 1 Mohm into pd, so that it lets go 1.8 to 2.5 us after pd
        falls, after pb has settled; swept in the bias-only wake bench
        (failure notes, "Wake: the bypass must hold until pb has
-       settled"); wake 0.25 to 0.40 us (row wake_time); planted fault
-       wake_bypass_short.
+       settled"); wake 0.25 to 0.39 us (row wake_time, clean-clone CI
+       run of commit 2206f61); planted fault wake_bypass_short, caught in
+       the same run.
    * - J3
      - pd never reached clk_buf: with en = 1 and pd = 1 the buffers'
        first stages sit at their trip points, 0.38 mA at tt and 1.24 mA
