@@ -469,8 +469,12 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   CPU-s: CPU 943, wall 125. That machine ran about 10% slower by the
   reference run, and each tune band took about 20% longer in wall time
   than in the run of 9306344, so the saving is inside the spread between
-  runs. Left open: CPU 900 to 943 and wall 121 to 129 against the 815
-  to 850 and 115 to 120 of the same checks before power-down.
+  runs. The clean-clone run of commit 1db3283 (the same circuit and
+  benches, every figure equal) took 22.6 minutes and 169.6 CPU-minutes,
+  reference run 12.84 CPU-s: CPU 793, wall 106. Left open: the 600 of
+  the budget; four runs of one design spread from 793 to 943 reference
+  runs, so the reference run does not follow the machine's slowdown
+  under load.
 
 ## Model: an unconstrained fit with cancelling segments
 
