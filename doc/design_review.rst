@@ -107,9 +107,9 @@ it, or "not built yet" with the signoff/pending key that lists it.
        and row ``ctrl_bench`` holds it to each corner's start-up plus
        75 ns (no failed check in the clean-clone CI run of commit
        93368ab). The ladder leg stays on with en = 0, so an enable has no
-       ladder settling to count. Open: at power-up nothing waits for the
-       ladder leg's gate filter (datasheet, Settling); the wake of the
-       power-down mode (J2) is to count it.
+       ladder settling to count. Open: after a power-up with pd low nothing
+       waits for the ladder leg's gate filter; the wake count covers a
+       wake from power-down only (datasheet, Controller and flow).
    * - R8
      - A frequency was taken once the amplitude settled while the gates
        and taps were still moving, so the Kvco ratio and pushing could be

@@ -75,7 +75,8 @@ module alyon_ctrl #(
   end
 
   // reset gives standby, pd low: a pll sleeps only when sleep_req asks;
-  // the wake count follows reset too, as the bias may have been off
+  // the wake count follows reset too; it covers a wake from power-down,
+  // not a power-up with pd low, where the ladder takes up to 17.6 us
   // sleep: en falls, then pd on a later edge
   // wake: pd falls, the wake count, en as asked, the ready count
   always_ff @(posedge clk_ref or negedge rst_n) begin

@@ -195,7 +195,9 @@ the bypass's resistor against the wake is swept in the failure notes
 ("Wake: the bypass must hold until pb has settled"): at ff_hot, the
 corner that needs the longest hold, half of it already wakes in 2.0 us. A
 planted slip with that resistor a tenth of its size wakes in 11.0 to
-17.2 us and fails the wake_time row (fault wake_bypass_short).
+17.2 us and fails the wake_time row (fault wake_bypass_short). At
+power-up with pd low the bypass does not act, since wk charges only while
+pd is high.
 
 ## Operating conditions
 
@@ -349,7 +351,10 @@ the run above:
   V, where |Kvco| falls to 57.2 MHz/V on CI's grid (49.5 on the 50 mV
   grid of the run of commit 3c6277e); over 0.3-1.4 V the loop must take
   about 50 to 356 MHz/V. The band search should pick the band that puts
-  Vctrl nearest the middle of its range.
+  Vctrl nearest the middle of its range. A band chosen at one end of the
+  temperature range need not reach the same frequency at the other (band
+  10 at 0.3 V gives 2.320 GHz at ss_cold and 2.294 GHz at ss_hot), so the
+  band search is repeated after the temperature has moved.
 - **Loading of vctrl.** The pin is 17.7 to 26.8 pF at 1 MHz over the
   corners and over Vctrl 0.3-1.4 V (table under Pins), in parallel with
   C3, so the third pole sits at 1/(2 pi R3 (C3 + C_pin)), not at
@@ -668,7 +673,8 @@ The 5 mV grid finds |Kvco| extremes between the 50 mV points, so the
 model's ratio is the larger; the 2.2 of the specification holds for both.
 The model knows only the static curve: it has no phase noise, no
 amplitude, no settling of the varactor gates after a vctrl step (see
-Settling) and no duty-cycle error.
+Settling) and no duty-cycle error, nor the ladder's settling after a
+power-up with pd low.
 
 **make model-check.** `make model-check CORNER=ss VDD=1.71 TEMP=-20` (any
 CORNER, VDD, TEMP of `make tune`) runs the tune, startup, pushing and cin
@@ -692,7 +698,7 @@ asynchronous reset rst_n.
 | sleep_req | in | power-down request, any clock domain |
 | band_req[1:0] | in | band request, any clock domain |
 | pd, en, b1, b0 | out | to the VCO's pd, en, b1, b0 |
-| ready | out | the clock is running and settled in the selected band |
+| ready | out | the clock is running and settled in the selected band, except after a power-up with pd low (below) |
 
 en_req and band_req pass two-flop synchronisers; a band request is taken
 once two successive synchronised samples agree, so a request shorter than
@@ -717,8 +723,12 @@ wake_time row's 1.0 us and half again; the slowest corner wakes in
 pd and en never change on the same edge, and each comes from a flop. A
 band request during sleep or the wake count reaches b1 b0 as usual, so
 the new band is set before en rises. Reset gives standby (pd low, en low)
-and is followed by the wake count, since the bias may have been off: a
-PLL sleeps only when sleep_req asks.
+and is followed by the wake count. The count covers a wake from
+power-down, not a power-up with pd low: the wake bypass acts only after
+pd has been high, so the ladder then settles through its gate filter as
+an unbypassed wake does (17.0 us at ss_cold, 17.6 us at ss_hot, Modes),
+and ready after that first reset comes before the ladder taps, and so the
+frequency, have settled. A PLL sleeps only when sleep_req asks.
 
 **Its bench** (bench ctrl, rtl/tb_alyon_ctrl.sv, Icarus) runs the
 controller around the model once with each corner's committed parameter

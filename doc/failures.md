@@ -606,3 +606,18 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   49.061 % at ss_hot) and startup (t90 8.380 to 8.392 ns at ss_hot).
   pushing at 10 ps read 38.955 MHz/V against 39.239 at ss_cold (0.7% low)
   and stays at 5 ps with pnoise and tune.
+
+## Datasheet: ready after a power-up with pd low
+
+- Seen: the datasheet said that ready means a clock settled in its band,
+  and that reset's wake count covers a bias that may have been off. After
+  a power-up with pd low the ladder settles through its gate filter as an
+  unbypassed wake does (16.97 us at ss_cold, 17.64 at ss_hot, the scratch
+  runs in the note above), far past the 1.5 us count, so ready comes
+  before the frequency has settled.
+- Cause: the bypass's gate wk charges only while pd is high. The wake
+  bench starts from a settled power-down and every other bench from an
+  operating point, and the model gives clocks at the settled frequency
+  T_WAKE_NS after its bias is in range, so nothing ran a power-up.
+- Fix: the datasheet narrows ready, reset's wake count, the wake and the
+  model to what holds; the circuit, controller and model are unchanged.
