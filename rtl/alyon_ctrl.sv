@@ -76,7 +76,7 @@ module alyon_ctrl #(
 
   // reset gives standby, pd low: a pll sleeps only when sleep_req asks;
   // the wake count follows reset too; it covers a wake from power-down,
-  // not a power-up with pd low, where the ladder takes up to 17.6 us
+  // not the ladder's slower settling after a power-up with pd low
   // sleep: en falls, then pd on a later edge
   // wake: pd falls, the wake count, en as asked, the ready count
   always_ff @(posedge clk_ref or negedge rst_n) begin

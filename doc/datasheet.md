@@ -190,7 +190,7 @@ lowers en a reference cycle before it raises pd.
 lg on r while its gate wk decays through 1 Mohm into pd (about 3.6 us),
 and lets go once pb has settled. Without it the wake took 17.0 us at
 ss_cold and 17.6 us at ss_hot (scratch wake bench with the resistor
-shorted);
+shorted, 2026-12-25);
 the bypass's resistor against the wake is swept in the failure notes
 ("Wake: the bypass must hold until pb has settled"): at ff_hot, the
 corner that needs the longest hold, half of it already wakes in 2.0 us. A
