@@ -42,10 +42,10 @@ enable or a band change), taken through OpenROAD by flow/. The datasheet in doc/
 
 ## Results
 
-Written by doc/results.py from the clean-clone `.ci/run` of commit 1db3283
-(2026-12-25): verdict SIGNOFF PASS, 22.6 minutes of wall time and 169.6
-CPU-minutes on 8 cores: 793 reference runs of 12.84 CPU-s against CI's
-budget of 600 (not met: signoff/pending, ci-budget), and 106 of wall time
+Written by doc/results.py from the clean-clone `.ci/run` of commit 51d3b27
+(2026-12-25): verdict SIGNOFF PASS, 18.5 minutes of wall time and 135.8
+CPU-minutes on 8 cores: 713 reference runs of 11.43 CPU-s against CI's
+budget of 600 (not met: signoff/pending, ci-budget), and 97 of wall time
 against 124. Every row ran with vco_core and var_net
 extracted (Magic, wiring capacitance) and tail_mirror, band_bank and
 clk_buf from their schematics; signoff's status column says "on the
@@ -131,9 +131,9 @@ iref pin at the operating point, the sink's compliance (bench idd): tt 0.600 V, 
 Controller through OpenROAD (bench flow): 0 routing violations, worst slack 0.627 ns slow and 0.157 ns fast (setup and hold, 5% derate), slew, capacitance and fanout violations 0 over both corners, core 2829 um2.
 
 Planted faults of the whole oscillator, each caught in this run:
-bank_bit0_size (bank_step_ratio: 0.94426), ctrl_ready_early (ctrl_bench:
-90), ctrl_wake_early (ctrl_bench: 271), tail_switch_polarity
-(core_gneg_ss_hot: -0.08230463 mS), wake_bypass_short (wake_time: 17.1599
+bank_bit0_size (bank_step_ratio: 0.94426), ctrl_wake_early (ctrl_bench:
+271), tail_switch_polarity (core_gneg_ss_hot: -0.08230463 mS),
+ctrl_ready_early (ctrl_bench: 90), wake_bypass_short (wake_time: 17.1599
 us). In vco_core's analog configuration core_mim_via_missing was caught by
 lvs:vco_core. Beside the whole oscillator, `make test` runs the unit tests
 and the analog configurations of vco_core and var_net (DRC in the kit's

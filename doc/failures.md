@@ -471,10 +471,12 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   than in the run of 9306344, so the saving is inside the spread between
   runs. The clean-clone run of commit 1db3283 (the same circuit and
   benches, every figure equal) took 22.6 minutes and 169.6 CPU-minutes,
-  reference run 12.84 CPU-s: CPU 793, wall 106. Left open: the 600 of
-  the budget; four runs of one design spread from 793 to 943 reference
-  runs, so the reference run does not follow the machine's slowdown
-  under load.
+  reference run 12.84 CPU-s: CPU 793, wall 106; commit 51d3b27 (the
+  same again, documents only) 763 and 103, and on another machine 18.5
+  minutes and 135.8 CPU-minutes, reference run 11.43 CPU-s: CPU 713,
+  wall 97. Left open: the 600 of the budget; six runs of one design
+  spread from 713 to 943 reference runs, so the reference run does not
+  follow the machine's slowdown under load.
 
 ## Model: an unconstrained fit with cancelling segments
 
@@ -613,8 +615,8 @@ netlist: f_high(ss_hot) >= 2.652 GHz, f_low(ff_cold) <= 2.156 GHz.
   and that reset's wake count covers a bias that may have been off. After
   a power-up with pd low the ladder settles through its gate filter as an
   unbypassed wake does (16.97 us at ss_cold, 17.64 at ss_hot, the scratch
-  runs in the note above), far past the 1.5 us count, so ready comes
-  before the frequency has settled.
+  runs of "Wake: the bypass must hold until pb has settled"), far past the
+  1.5 us count, so ready comes before the frequency has settled.
 - Cause: the bypass's gate wk charges only while pd is high. The wake
   bench starts from a settled power-down and every other bench from an
   operating point, and the model gives clocks at the settled frequency
